@@ -6,7 +6,8 @@ gralux wake: enable to output offset within 10 mV with 50 uA of DC light
 
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
-vlight light 0 50
+.param light = 50
+vlight light 0 {light}
 
 * controls through 50 ohm
 ven en_s 0 pulse(0 {vdd} 20n 100p 100p 10u 20u)
