@@ -1,8 +1,11 @@
 .subckt gralux_ctle vdd vss inp inn outp outn vbn
 
 * replica low-pass
+* the capacitor is split between the rails in the ratio that the main tia output follows vdd
+* above the offset loop's cut-off (0.41), so that a supply change reaches both pair gates alike
 xrlp inn innf vss sky130_fd_pr__res_high_po w=0.35 l=43 $ 40 kohm
-xclp innf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf, pole near 2 mhz keeps replica noise out
+xclp1 innf vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=21 $ 0.84 pf, 0.41 of the filter capacitance
+xclp2 innf vss sky130_fd_pr__cap_mim_m3_1 w=24 l=25 $ 1.2 pf, 2 pf in all puts the pole near 2 mhz to keep replica noise out
 
 * input pair
 xm1 outn inp sp vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=11.6 as=11.6 pd=82 ps=82 $ gm/id 12 at 1 mA, low v_gs for tail headroom at ss_cold

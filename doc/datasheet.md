@@ -13,7 +13,9 @@ The main TIA is a self-biased inverter (nfet_01v8_lvt 24/0.15 um, pfet_01v8_lvt 
 5.5 kOhm res_high_po feedback resistor. The replica TIA is an exact copy with no photodiode, and a 40 uA
 replica sink lifts both TIA outputs by about 220 mV, which keeps the equaliser tails in saturation at
 ss_cold. The replica output reaches the equaliser through a 40 kOhm, 2 pF low-pass filter, so its noise
-stays out of the band.
+stays out of the band. The filter capacitor is split between vdd (0.84 pF) and vss (1.2 pF), because the
+main TIA output follows vdd by about 0.41 V/V above the offset loop's cut-off. A supply change then reaches
+both equaliser inputs alike up to about 100 MHz.
 
 The equaliser is an nfet_01v8_lvt pair at 1 mA a side with 250 Ohm and 1 pF between the sources and
 280 Ohm loads. Its gain is near 1 at DC and rises toward 3 above its zero. Each post-amplifier stage is a
@@ -83,11 +85,19 @@ tied high during a supply ramp the reference was seen to stay off at ss_cold (bi
 | Offset loop phase margin (deg) | 72.1 | 69.2 | 74.4 | 70.8 | 75.6 | at least 60 |
 | Bias start-up (ns) | 52 | 70 | 51 | 56 | 38 | at most 300 |
 | Equaliser tail V_DS - V_DSAT (mV) | 153 | 73 | 80 | 231 | 220 | |
+| Supply to differential output gain at 10 MHz (V/V) | 0.17 | 0.26 | 0.20 | 0.14 | 0.11 | |
+| Supply to differential output gain, 10 kHz to 1 GHz (V/V) | 1.51 | 4.46 | 1.85 | 1.81 | 1.31 | at most 0.5, not met |
 
 The residual output offset over 30 mismatch seeds at tt is 5.4 mV (mean and 3 sigma), against 10 mV.
 The wake time over 10 mismatch seeds is at most 0.61 us at tt and 1.39 us at ff_hot, where one seed
 left the wide gear 10.8 mV off and the narrow gear brought it into the band after the change. Mismatch
 was run at tt and ff_hot only.
+
+The supply rejection row is not met. Its peak lies between 300 MHz and 1 GHz, where the main TIA output
+follows vdd through its PMOS source and n-well by 0.6 to 1.0 V/V while the replica side is filtered. Between
+100 kHz and 3 MHz the main sink adds about 0.1 V/V that the replica sink does not, because the V-to-I's
+drain follows vdd. The supply bench drives only `vdd`, and the photodiode cathode stays on its own quiet
+supply.
 
 The noise figure is an estimate from `.noise`, integrated from 10 kHz to 2 GHz at the differential output
 and divided by the transimpedance at 30 MHz.
