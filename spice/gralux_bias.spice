@@ -12,11 +12,10 @@ XMN2 pgate ngate resistor_top vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=1 m=4 ad=2.
 XR1 resistor_top vss vss sky130_fd_pr__res_high_po w=1.41 l=14.6 $ about 3.6 kohm, sets 25 ua a unit at tt
 
 * start-up
-* kick is precharged high while en is low and is discharged by xmn8 once ngate carries current.
-* en must rise after vdd is up, because kick is only set during power-down (with en tied high the
-* reference can stay off at ss_cold).
-XMP6 kick en vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ precharge only, kick is under 5 ff
-XMN8 kick ngate vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak so kick is released late and the loop is well past its zero state
+* kick is held high by a weak load and pulled down by a copy of the reference current, so it lifts
+* the loop out of its zero state whenever ngate is low, at any order of supply and enable.
+XMP6 kick vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 0.4 to 1.3 ua load, carries no current in power-down
+XMN8 kick ngate vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of xmn1, 5 ua, at least 3x the load
 XMN9 pgate kick kick_foot vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 30 to 90 ua kick, keeps the overshoot under 2x
 XMN10 kick_foot en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks the kick path while en is low
 
@@ -41,5 +40,6 @@ Cw2 ngate vss 2f $ short local net
 Cw3 vbn vss 10f $ diode to block edge
 Cw4 vrep vss 5f $ diode to block edge
 Cw5 enb vss 8f $ to block edge
+Cw6 kick vss 2f $ short local net
 
 .ends
