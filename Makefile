@@ -2,7 +2,7 @@ PYTHON ?= python3
 BUILD := build
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables stimulus logic test signoff check link sinkrange clean
+.PHONY: all tables stimulus logic test signoff check link sinkrange crossed clean
 
 all: tables stimulus logic
 
@@ -39,6 +39,14 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 sinkrange: all
 	mkdir -p $(BUILD)/sweeps
 	set -e; for corner in $(CORNERS); do signoff sim signoff/gralux.toml sinkrange --corner $$corner | head -n 1; done | tee $(BUILD)/sweeps/sinkrange.txt
+
+# recorded run, no gate: the short benches once at the crossed corners, without mismatch
+CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ff_low_hot,ss_high_cold,tt_rc_low,tt_rc_high
+CROSSED_BENCHES := ac noise offset lowcut stability startup startup_ramp power wake supply
+crossed: all
+	mkdir -p $(BUILD)/crossed
+	signoff sim signoff/crossed/corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 > $(BUILD)/crossed/crossed.txt; \
+	    status=$$?; cat $(BUILD)/crossed/crossed.txt; exit $$status
 
 clean:
 	rm -rf $(BUILD) spec
