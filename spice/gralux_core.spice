@@ -20,10 +20,5 @@ xrfr rin fb_ref vss sky130_fd_pr__res_high_po w=1.41 l=23 $ matches xrfm
 xmsr rin vrep ssr vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.2 as=2.3 pd=8.6 ps=17.2 $ matches xmsm, 40 uA lifts both outputs 180 mV
 xrsr ssr vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ matches xrsm
 
-* wire estimates
-cwpd pd vss 12f
-cwtia tia vss 8f
-cwrin rin vss 6f
-cwref ref vss 8f
-cwsink vsink vss 5f
+* the wire estimates sit in gralux_core_wires, because LVS refuses ideal elements in a drawn cell
 .ends gralux_core
