@@ -1,10 +1,12 @@
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 BUILD := build
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables stimulus logic test signoff check link sinkrange clean
+.PHONY: all tables stimulus logic layout layout-png test signoff check link sinkrange clean
 
-all: tables stimulus logic
+all: tables stimulus logic layout
 
 tables: $(BUILD)/gmid/.done
 $(BUILD)/gmid/.done: gralux/gmid.py
@@ -19,6 +21,17 @@ logic: $(BUILD)/gralux_wake
 $(BUILD)/gralux_wake: rtl/gralux_wake.sv
 	mkdir -p $(BUILD)
 	iverilog -g2012 -s gralux_wake -o $@ $<
+
+layout: $(BUILD)/gds/gralux_core.gds
+$(BUILD)/gds/gralux_core.gds: layout/gralux_core.tcl
+	rm -f $@
+	mkdir -p $(BUILD)/gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(BUILD)/gds/magic.log
+	test -f $@
+
+layout-png: doc/gralux_core_layout.png
+doc/gralux_core_layout.png: layout/plot_layout.py $(BUILD)/gds/gralux_core.gds
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $(BUILD)/gds/gralux_core.gds $@
 
 test: all
 	$(PYTHON) -m pytest -q tests
