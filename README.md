@@ -92,7 +92,8 @@ nfet_01v8_lvt 0.15 8 1e-3` reads them back as a width, g_m, g_m/g_ds and f_T.
 | `rtl/` | `gralux_wake`, the wake sequencer |
 | `tb/` | the sequencer's self-checking bench and reset test, and their runner |
 | `benches/` | one ngspice deck a bench, and the photodiode model |
+| `layout/` | the Magic script that draws `gralux_core` (`make layout`), and the plot script behind `doc/gralux_core_layout.png` (`make layout-png`) |
 | `gralux/` | gm/ID tables, stimulus, eye and wake measurement |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |
 | `tests/` | pytest tests, planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design failures |

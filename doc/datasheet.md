@@ -5,7 +5,9 @@ Gralux turns the photocurrent of an on-chip photodiode into a differential swing
 in a wide loop gear, then holds it in a narrow gear for the burst.
 
 Every figure in this datasheet comes from `signoff run signoff/gralux.toml` on the schematic, with
-estimated wire loads and no extracted layout, unless another run is named. The core is not drawn yet.
+estimated wire loads and no extracted layout, unless another run is named. The core is drawn, and
+`make layout-png` plots it to `doc/gralux_core_layout.png` with `layout/plot_layout.py`, but these runs
+still simulate its schematic.
 
 ## Signal path
 
