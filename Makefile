@@ -51,7 +51,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 # recorded sweep, no row: sink current against the V-to-I gate at every corner
 sinkrange: all
 	mkdir -p $(BUILD)/sweeps
-	set -e; for corner in $(CORNERS); do signoff sim signoff/gralux.toml sinkrange --corner $$corner | head -n 1; done | tee $(BUILD)/sweeps/sinkrange.txt
+	set -e; for corner in $(CORNERS); do signoff sim signoff/gralux.toml sinkrange --schematic --corner $$corner | head -n 1; done | tee $(BUILD)/sweeps/sinkrange.txt
 
 # recorded run, no gate: the short benches once at the crossed corners, without mismatch
 CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ff_low_hot,ss_high_cold,tt_rc_low,tt_rc_high

@@ -1,9 +1,6 @@
-.include gralux_core_wires.spice
-
 .subckt gralux_afe vdd vss pd en wide outp outn tia fb ref fb_ref vc vci
 xbias vdd vss en enb vbn vrep gralux_bias
 xcore vdd vss pd tia fb ref fb_ref enb vsink vrep gralux_core
-xcorewires vss pd tia ref vsink gralux_core_wires $ core wire estimates until its extraction is simulated
 
 * equaliser inputs crossed so that light drives outp up
 xctle vdd vss tia ref ctle_n ctle_p vbn gralux_ctle
