@@ -24,8 +24,11 @@ XMP3 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 m=5 ad=4.64 as=
 XMN3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four bias units at 25 ua each
 
 * replica sink mirror
-XMP4 vrep pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x xmp1, 40 ua
-XMN4 vrep vrep replica_source vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the core replica sink
+XMP4 vrep_diode pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x xmp1, 40 ua
+XMN4 vrep_diode vrep_diode replica_source vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the core replica sink
+* the replica sink gate gets the same low-pass as the main sink gate, so that a supply step moves both sinks alike
+XRF vrep_diode vrep vss sky130_fd_pr__res_high_po w=1.41 l=60 $ matches the 14 kohm main sink-gate filter
+XCF vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches the 200 fF main sink-gate filter
 XR2 replica_source vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ copy of the sink degeneration, about 1 kohm
 
 * power-down
