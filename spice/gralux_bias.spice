@@ -1,4 +1,4 @@
-.subckt gralux_bias vdd vss en enb vbn vrep
+.subckt gralux_bias vdd vss en enb vbn vrep bias_on
 
 * enable inverter
 XMP7 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives about 0.5 pf of switch gates in about 1 ns
@@ -18,6 +18,8 @@ XMP6 kick vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.12
 XMN8 kick ngate vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of xmn1, 5 ua, at least 3x the load
 XMN9 pgate kick kick_foot vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 30 to 90 ua kick, keeps the overshoot under 2x
 XMN10 kick_foot en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks the kick path while en is low
+XMP12 bias_on kick vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter, bias_on is high once the reference runs
+XMN12 bias_on kick vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
 
 * unit mirror
 XMP3 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 m=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5x xmp1, 100 ua
@@ -27,7 +29,7 @@ XMN3 vbn vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 m=4 ad=1.16 as=1.16 
 XMP4 vrep_diode pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 2x xmp1, 40 ua
 XMN4 vrep_diode vrep_diode replica_source vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ copy of the core replica sink
 * the replica sink gate gets the same low-pass as the main sink gate, so that a supply step moves both sinks alike
-XRF vrep_diode vrep vss sky130_fd_pr__res_high_po w=1.41 l=60 $ matches the 14 kohm main sink-gate filter
+XRF vrep_diode vrep vss sky130_fd_pr__res_high_po w=1.41 l=21 $ matches the 5 kohm main sink-gate filter
 XCF vrep vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ matches the 200 fF main sink-gate filter
 XR2 replica_source vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ copy of the sink degeneration, about 1 kohm
 

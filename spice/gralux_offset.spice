@@ -1,4 +1,4 @@
-.subckt gralux_offset vdd vss en enb wide sensep sensen vc vci vsink vbn
+.subckt gralux_offset vdd vss en enb bias_on wide sensep sensen vc vci vsink vbn
 
 * narrow ota
 * one long device off vbn gives about 1/170 of the bias unit (150 nA at tt), so no local mirror is needed
@@ -8,25 +8,25 @@ xmn1 ndrn1 sensen ntail vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16
 xmn2 ndrn2 sensep ntail vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn1, sensep high pulls vc down
 xmn3 nmir nmir nsrc3 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 36 um2, mirror offset against mirror pole
 xmn4 vc nmir nsrc4 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matches xmn3
-* the mirror gate is held low in power-down so that it settles from below after enable, because
+* the mirror gate is held low in power-down and during the preset so that it settles from below, because
 * from vdd it slews at the half-tail current for microseconds. matched source and drain switches
 * stop the current that the held gate would otherwise draw through the mirror and through the pair.
-xmnpre nmir enb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
-xmns3 nsrc3 enb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 0.1 mV at 90 nA
-xmns4 nsrc4 enb vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmns3
-xmnd1 nmir enb ndrn1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt so it still conducts with vc near 0.8 V at ss_cold
-xmnd2 vc enb ndrn2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmnd1
+xmnpre nmir narrow_off vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+xmns3 nsrc3 narrow_off vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ under 0.1 mV at 90 nA
+xmns4 nsrc4 narrow_off vdd vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmns3
+xmnd1 nmir narrow_off ndrn1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ lvt so it still conducts with vc near 0.8 V at ss_cold
+xmnd2 vc narrow_off ndrn2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmnd1
 
 * wide ota
 * the pair is degenerated so that 60 pF gives a crossover near 5 mhz at tt with the real v-to-i slope, and stays linear over the full 0.5 V input swing
-xmwt wtail vbn vss vss sky130_fd_pr__nfet_01v8 W=5 L=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25 bias units, 31 uA at tt, slews 60 pF at 0.5 V/us
-xmws wcom wided wtail vss sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ tail switch, 5 mV drop
-xrw1 wcom ws1 vss sky130_fd_pr__res_high_po w=1.41 l=64 $ 15 kohm source degeneration, 0.23 V at 15 uA
-xrw2 wcom ws2 vss sky130_fd_pr__res_high_po w=1.41 l=64 $ matches xrw1
+xmwt wtail vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a bias unit, 12.5 uA at tt, small for a small wide mirror
+xmws wcom wided wtail vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, 5 mV drop
+xrw1 wcom ws1 vss sky130_fd_pr__res_high_po w=1.41 l=21 $ 5 kohm source degeneration
+xrw2 wcom ws2 vss sky130_fd_pr__res_high_po w=1.41 l=21 $ matches xrw1
 xmw1 wmir sensen ws1 vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ 96 um2 for pair offset
 xmw2 wout sensep ws2 vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ matches xmw1
-xmw3 wmir wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=4 ad=23.2 as=23.2 pd=162 ps=162 $ length and current density of xmvi, so vc sits near this gate
-xmw4 wout wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=80 L=2 nf=4 ad=23.2 as=23.2 pd=162 ps=162 $ matches xmw3
+xmw3 wmir wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=2 nf=2 ad=8.7 as=8.7 pd=62 ps=62 $ length and current density of xmvi, so vc sits near this gate
+xmw4 wout wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=2 nf=2 ad=8.7 as=8.7 pd=62 ps=62 $ matches xmw3
 
 * gear switch
 * the gate is larger than minimum because it carries the wide slew current. its charge, estimated under 25 fC, is under 0.4 mV on 60 pF
@@ -41,23 +41,73 @@ xmi2p wided wideb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as
 * integrator
 xci vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=12 $ 60 pF, large so the narrow ota can run fast mirrors at 100 kHz, bottom plate on the quiet supply
 
-* dark-point preset
-* in power-down vc is held at the gate voltage of a small copy of the v-to-i, run at the v-to-i's own
-* current density in the dark. the loop then starts within about 0.1 V of its dark operating point
-* instead of slewing from vdd.
-xmpd vdark vdark vdd vdd sky130_fd_pr__pfet_01v8_lvt W=10 L=2 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6 $ 1/40 of xmvi, density of 40 uA dark
-xmpl1 vdark enb plstack vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ two in series, about 1 uA in power-down only
-xmpl2 plstack enb vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmpl1
-xmpre vc en vdark vdd sky130_fd_pr__pfet_01v8_hvt W=0.42 L=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ hvt and long, leaks under 0.1 nA onto vc when enabled
+* preset
+* each time the wide gear is entered with the reference running, vc is first pulled to vss for about
+* 0.1 us, then the v-to-i is diode-connected onto vc and loaded with four bias units for about 0.15 us.
+* the diode pulls vc up in tens of nanoseconds, so vc starts near the 100 uA point of the v-to-i at
+* every corner, wherever power-down, a supply ramp or the last burst left it, and the wide gear only
+* has to correct the light level. the sink mirror stays unfed until the preset is over.
+xmtr1p trigb bias_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of bias_on and wide
+xmtr2p trigb wide vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
+xmtr1n trigb bias_on tr_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
+xmtr2n tr_mid wide vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
+xmtrip trig trigb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmtrin trig trigb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xrpd trig delay vss sky130_fd_pr__res_high_po w=0.35 l=206 $ 200 kohm, with xcpd 0.4 us
+xcpd delay vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
+xrpe trig edelay vss sky130_fd_pr__res_high_po w=0.35 l=155 $ 150 kohm, with xcpe 0.15 us
+xcpe edelay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
+xmelp early edelay vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, same trip point as xmdlp
+xmeln early edelay vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmdlp delayb delay vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, trips near half of vdd
+xmdln delayb delay vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, trips near half of vdd
+xmpa1p presetb trig vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of trig and delayb, the whole preset
+xmpa2p presetb delayb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
+xmpa1n presetb trig pa_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
+xmpa2n pa_mid delayb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
+xmpaip preset presetb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmpain preset presetb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmha1p pulldownb trig vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of trig and early, the first phase
+xmha2p pulldownb early vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
+xmha1n pulldownb trig ha_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
+xmha2n ha_mid early vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
+xmhaip pulldown pulldownb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmhain pulldown pulldownb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmdb1p diodeb preset vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of preset and not pulldown, the second phase
+xmdb2p diodeb pulldownb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
+xmdb1n diodeb preset db_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
+xmdb2n db_mid pulldownb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
+xmdbip diode diodeb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmdbin diode diodeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmsg1p sinkoffb bias_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of bias_on and presetb, low while the sink mirror is fed
+xmsg2p sinkoffb presetb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
+xmsg1n sinkoffb bias_on sg_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
+xmsg2n sg_mid presetb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
+xmno1p narrow_off en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of en and presetb, high while the narrow ota is parked
+xmno2p narrow_off presetb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
+xmno1n narrow_off en no_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
+xmno2n no_mid presetb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
+
+* pull-down
+xmpull vc pulldown vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ about 2 mA, 60 pF to vss in under 0.1 us
+
+* diode connection and load
+* out of the preset vidrn sits 0.6 to 0.9 V above vss and vc above it, so both switch devices are
+* reverse biased and leak nothing onto vc
+xmsn vc diode vidrn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm with the pmos
+xmsp vc diodeb vidrn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ conducts with vc near vdd
+xmpl vidrn diode plsrc vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load switch
+xmplb plsrc vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=34 ps=34 $ four bias units, 100 uA at tt
 
 * v-to-i and sink mirror
 * xmvi has the length and about the current density of the wide mirror, so vc settles near the mirror's
 * own gate voltage at every corner and the wide ota keeps its output device in saturation
 xmvi vidrn vci vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=20 ad=58 as=58 pd=404 ps=404 $ 0.2 to 0.4 uA a square over the dark to full-light range
-xmvs vdio enb vidrn vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ power switch
+xmvs vdio enb visw vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ power switch
+xmvp visw sinkoffb vidrn vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ opens the sink mirror during the preset
 xmd vdio vdio dsrc vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ copy of the core sink, 1:1
 xrd dsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ copy of the sink degeneration
-xrf vdio vsink vss sky130_fd_pr__res_high_po w=1.41 l=60 $ 14 kOhm filter, pole estimated near 35 MHz with xcf and the sink gate
+xrf vdio vsink vss sky130_fd_pr__res_high_po w=1.41 l=21 $ 5 kOhm filter, pole near 60 MHz with xcf and both sink gates
 xcf vsink vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 200 fF
 xmoff vsink enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the sink gate at vss in power-down
 
