@@ -6,8 +6,8 @@ xmnt1 ntail vbn nstack vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0
 xmnt2 nstack vbn vss vss sky130_fd_pr__nfet_01v8 W=0.5 L=20 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ matches xmnt1
 xmn1 ndrn1 sensen ntail vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 32 um2 for pair offset
 xmn2 ndrn2 sensep ntail vss sky130_fd_pr__nfet_01v8 W=4 L=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn1, sensep high pulls vc down
-xmn3 nmir nmir nsrc3 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ 36 um2, mirror offset against mirror pole
-xmn4 vc nmir nsrc4 vdd sky130_fd_pr__pfet_01v8_lvt W=6 L=6 nf=1 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matches xmn3
+xmn3 nmir nmir nsrc3 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 64 um2, mirror offset against mirror pole
+xmn4 vc nmir nsrc4 vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches xmn3
 * the mirror gate is held low in power-down and during the preset so that it settles from below, because
 * from vdd it slews at the half-tail current for microseconds. matched source and drain switches
 * stop the current that the held gate would otherwise draw through the mirror and through the pair.
@@ -89,7 +89,8 @@ xmno1n narrow_off en no_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.
 xmno2n no_mid presetb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
 
 * pull-down
-xmpull vc pulldown vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ about 2 mA, 60 pF to vss in under 0.1 us
+xmpull1 vc pulldown pullmid vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ two in series, about 1 mA, 60 pF to vss in 0.1 us
+xmpull2 pullmid pulldown vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ the stack leaks a tenth of one device onto vc
 
 * diode connection and load
 * out of the preset vidrn sits 0.6 to 0.9 V above vss and vc above it, so both switch devices are
