@@ -25,13 +25,16 @@ xrw1 wcom ws1 vss sky130_fd_pr__res_high_po w=1.41 l=21 $ 5 kohm source degenera
 xrw2 wcom ws2 vss sky130_fd_pr__res_high_po w=1.41 l=21 $ matches xrw1
 xmw1 wmir sensen ws1 vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ 96 um2 for pair offset
 xmw2 wout sensep ws2 vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ matches xmw1
-xmw3 wmir wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=2 nf=2 ad=8.7 as=8.7 pd=62 ps=62 $ length and current density of xmvi, so vc sits near this gate
-xmw4 wout wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=30 L=2 nf=2 ad=8.7 as=8.7 pd=62 ps=62 $ matches xmw3
+xmw3 wmir wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=22 L=1.5 nf=2 ad=6.38 as=6.38 pd=46.6 ps=46.6 $ length and current density of xmvi, so vc sits near this gate
+xmw4 wout wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=22 L=1.5 nf=2 ad=6.38 as=6.38 pd=46.6 ps=46.6 $ matches xmw3
 
 * gear switch
-* the gate is larger than minimum because it carries the wide slew current. its charge, estimated under 25 fC, is under 0.4 mV on 60 pF
+* the gate is larger than minimum because it carries the wide slew current. its pmos side is a t-switch, because
+* an lvt pmos is needed to conduct at slow pmos corners and a single one would leak onto vc at fast hot ones
 xmgn wout wide vc vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.35 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ lvt so the full slew current passes near mid-rail at ss_cold
-xmgp wout wideb vc vdd sky130_fd_pr__pfet_01v8_hvt W=12 L=0.5 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ hvt and long, off leakage onto vc under 0.1 nA at ff_hot
+xmgp1 wout wideb gmid vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ lvt, conducts with vc 0.5 V below vdd at fs -40 C
+xmgp2 gmid wideb vc vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ matches xmgp1
+xmgm gmid wideb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ middle node to vss in the narrow gear, so xmgp2 is reverse biased and leaks nothing onto vc
 xmi1n wideb wide vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 xmi1p wideb wide vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for balanced edges
 * the tail switch follows a second inverter so that the gate is open before the wide tail stops
