@@ -18,11 +18,11 @@ set num_threads=1
 dc iphoto 0 20u 20u
 let tia_v = v(tia)[0]
 let ref_v = v(ref)[0]
-let tia_mismatch_mv = 1000 * abs(v(tia)[0] - v(ref)[0])
+let tia_offset_mv = 1000 * (v(tia)[0] - v(ref)[0])
 let transimpedance_kohm = (v(tia)[0] - v(tia)[1]) / 20u / 1000
 echo "tia_v = $&tia_v"
 echo "ref_v = $&ref_v"
-echo "tia_mismatch_mv = $&tia_mismatch_mv"
+echo "tia_offset_mv = $&tia_offset_mv"
 echo "transimpedance_kohm = $&transimpedance_kohm"
 .endc
 .end

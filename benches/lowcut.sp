@@ -12,7 +12,7 @@ rwide wide_s wide_in 50
 xwide wide_in 0 0 vdd vdd wide sky130_fd_sc_hd__buf_2
 
 xpd pd vpd light photodiode
-xafe vdd 0 pd en wide outp outn tia tia ref ref vc vc gralux_afe
+xafe vdd 0 pd en wide 0 0 bias_on outp outn tia tia ref ref vc vc gralux_afe
 cloadp outp 0 50f
 cloadn outn 0 50f
 

@@ -1,4 +1,4 @@
-.subckt gralux_afe vdd vss pd en wide outp outn tia fb ref fb_ref vc vci
+.subckt gralux_afe vdd vss pd en wide pull diode bias_on outp outn tia fb ref fb_ref vc vci
 xbias vdd vss en enb vbn vrep bias_on gralux_bias
 xcore vdd vss pd tia fb ref fb_ref enb vsink vrep gralux_core
 
@@ -7,5 +7,5 @@ xctle vdd vss tia ref ctle_n ctle_p vbn gralux_ctle
 xpa1 vdd vss ctle_p ctle_n pa_p pa_n vbn gralux_pa
 xpa2 vdd vss pa_p pa_n outp outn vbn gralux_pa
 
-xoffset vdd vss en enb bias_on wide outp outn vc vci vsink vbn gralux_offset
+xoffset vdd vss en enb wide pull diode outp outn vc vci vsink vbn gralux_offset
 .ends gralux_afe

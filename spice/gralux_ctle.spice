@@ -13,7 +13,7 @@ xm2 outp innf sn vss sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=8 ad=11.6 as=11.
 
 * source degeneration
 xrs sp sn vss sky130_fd_pr__res_high_po w=5.73 l=3.1 $ 250 ohm, dc gain gm r_l / (1 + gm r_s / 2) near 1
-xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=23 l=23 $ 1 pf, zero near 600 mhz
+xcs sp sn sky130_fd_pr__cap_mim_m3_1 w=24 l=24 $ 1.15 pf, zero near 550 mhz keeps 600 mhz at fs 1.62 V 85 C with the extracted core
 
 * tails
 xt1 sp vbn vss vss sky130_fd_pr__nfet_01v8 W=160 L=0.5 nf=40 ad=46 as=46 pd=330 ps=330 $ 40 bias units, 1 mA

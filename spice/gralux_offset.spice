@@ -1,4 +1,4 @@
-.subckt gralux_offset vdd vss en enb bias_on wide sensep sensen vc vci vsink vbn
+.subckt gralux_offset vdd vss en enb wide pull diode sensep sensen vc vci vsink vbn
 
 * narrow ota
 * one long device off vbn gives about 1/170 of the bias unit (150 nA at tt), so no local mirror is needed
@@ -45,55 +45,26 @@ xmi2p wided wideb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as
 xci vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=12 $ 60 pF, large so the narrow ota can run fast mirrors at 100 kHz, bottom plate on the quiet supply
 
 * preset
-* each time the wide gear is entered with the reference running, vc is first pulled to vss for about
-* 0.1 us, then the v-to-i is diode-connected onto vc and loaded with four bias units for about 0.15 us.
-* the diode pulls vc up in tens of nanoseconds, so vc starts near the 100 uA point of the v-to-i at
-* every corner, wherever power-down, a supply ramp or the last burst left it, and the wide gear only
-* has to correct the light level. the sink mirror stays unfed until the preset is over.
-xmtr1p trigb bias_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of bias_on and wide
-xmtr2p trigb wide vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
-xmtr1n trigb bias_on tr_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
-xmtr2n tr_mid wide vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
-xmtrip trig trigb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xmtrin trig trigb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xrpd trig delay vss sky130_fd_pr__res_high_po w=0.35 l=206 $ 200 kohm, with xcpd 0.4 us
-xcpd delay vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF
-xrpe trig edelay vss sky130_fd_pr__res_high_po w=0.35 l=155 $ 150 kohm, with xcpe 0.15 us
-xcpe edelay vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
-xmelp early edelay vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, same trip point as xmdlp
-xmeln early edelay vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xmdlp delayb delay vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, trips near half of vdd
-xmdln delayb delay vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, trips near half of vdd
-xmpa1p presetb trig vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of trig and delayb, the whole preset
-xmpa2p presetb delayb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
-xmpa1n presetb trig pa_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
-xmpa2n pa_mid delayb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
-xmpaip preset presetb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xmpain preset presetb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xmha1p pulldownb trig vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of trig and early, the first phase
-xmha2p pulldownb early vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
-xmha1n pulldownb trig ha_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
-xmha2n ha_mid early vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
-xmhaip pulldown pulldownb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xmhain pulldown pulldownb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xmdb1p diodeb preset vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of preset and not pulldown, the second phase
-xmdb2p diodeb pulldownb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
-xmdb1n diodeb preset db_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
-xmdb2n db_mid pulldownb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
-xmdbip diode diodeb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xmdbin diode diodeb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xmsg1p sinkoffb bias_on vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of bias_on and presetb, low while the sink mirror is fed
-xmsg2p sinkoffb presetb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
-xmsg1n sinkoffb bias_on sg_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
-xmsg2n sg_mid presetb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
+* the sequencer enters every wide window with pull for 5 clock cycles, then diode for 8. pull takes vc
+* to vss, then the v-to-i is diode-connected onto vc and loaded with four bias units, which pulls vc up in
+* tens of nanoseconds to near the v-to-i's 100 uA point at every corner, wherever power-down, a supply
+* ramp or the last burst left it. the sink mirror stays unfed and the narrow ota parked until both end.
+xmpr1p presetb pull pr_mid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nor of pull and diode, stacked pair at twice the width
+xmpr2p pr_mid diode vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nor
+xmpr1n presetb pull vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor
+xmpr2n presetb diode vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor
+xmdip diodeb diode vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmdin diodeb diode vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmsip sinkoffb presetb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, high while the sink mirror is unfed
+xmsin sinkoffb presetb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 xmno1p narrow_off en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of en and presetb, high while the narrow ota is parked
 xmno2p narrow_off presetb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand
 xmno1n narrow_off en no_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand, stacked pair at twice the width
 xmno2n no_mid presetb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
 
 * pull-down
-xmpull1 vc pulldown pullmid vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ two in series, about 1 mA, 60 pF to vss in 0.1 us
-xmpull2 pullmid pulldown vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ the stack leaks a tenth of one device onto vc
+xmpull1 vc pull pullmid vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ two in series, about 1 mA, 60 pF to vss in 0.1 us
+xmpull2 pullmid pull vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ the stack leaks a tenth of one device onto vc
 
 * diode connection and load
 * out of the preset vidrn sits 0.6 to 0.9 V above vss and vc above it, so both switch devices are
