@@ -1,29 +1,42 @@
 `timescale 1ns / 1ps
 
 module gralux_wake #(
-    parameter int WIDE_CYCLES = 64
+    parameter int WIDE_CYCLES  = 64,
+    parameter int PULL_CYCLES  = 5,
+    parameter int DIODE_CYCLES = 8
 ) (
     input  logic clk,
     input  logic rst_n,
     input  logic en,
     input  logic restart,
+    input  logic bias_ok,
     output logic wide,
-    output logic ready
+    output logic ready,
+    output logic pull,
+    output logic diode
 );
 
     logic       reset_async_n;
     logic [1:0] enable_sync;
     logic       reset_sync_n;
+    logic       capture_load;
     logic       restart_held;
     logic [1:0] restart_sync;
     logic       request;
     logic [6:0] count;
     logic       count_done;
+    logic       pull_phase;
+    logic       diode_phase;
+
+    // The preset must end before the gear change, or diode would outlast wide.
+    if (PULL_CYCLES < 1 || DIODE_CYCLES < 1 || PULL_CYCLES + DIODE_CYCLES >= WIDE_CYCLES)
+        $error("gralux_wake: PULL_CYCLES + DIODE_CYCLES must be below WIDE_CYCLES");
 
     // reset and enable synchroniser
-    // Dropping en resets the block at once, and its rising edge releases the
-    // reset through the same two flops, so the synchronised enable costs two cycles.
-    assign reset_async_n = rst_n & en;
+    // Dropping en or bias_ok resets the block at once, and the last of rst_n, en
+    // and bias_ok to rise releases the reset through the same two flops, so no
+    // wide window starts before the bias runs.
+    assign reset_async_n = rst_n & en & bias_ok;
 
     always_ff @(posedge clk or negedge reset_async_n) begin
         if (!reset_async_n) enable_sync <= 2'b00;
@@ -35,10 +48,15 @@ module gralux_wake #(
     // restart capture
     // A pulse shorter than a clock period sets this flop asynchronously and
     // holds ready low until the counter has taken the synchronised request.
-    always_ff @(posedge clk or negedge reset_sync_n or posedge restart) begin
-        if (!reset_sync_n) restart_held <= 1'b0;
-        else if (restart)  restart_held <= 1'b1;
-        else               restart_held <= restart_held & ~request;
+    // Set and clear share one asynchronous load, whose value is the reset, because
+    // the synthesis front end rejects a flop with two asynchronous controls. A reset
+    // that falls while restart is high therefore clears the flop on the next clock
+    // edge, which no output shows because wide is already high.
+    assign capture_load = restart | ~reset_sync_n;
+
+    always_ff @(posedge clk or posedge capture_load) begin
+        if (capture_load) restart_held <= reset_sync_n;
+        else              restart_held <= restart_held & ~request;
     end
 
     // restart synchroniser
@@ -65,5 +83,23 @@ module gralux_wake #(
     end
 
     assign ready = ~wide & ~restart_held;
+
+    // preset phases
+    // Each phase is decoded from the count before the edge, so pull rises one
+    // edge after the counter starts from zero. Both stay low while a restart
+    // request holds the counter at zero, so pull always lasts PULL_CYCLES.
+    assign pull_phase  = wide & ~request & (count < 7'(PULL_CYCLES));
+    assign diode_phase = wide & ~request & (count >= 7'(PULL_CYCLES))
+                         & (count < 7'(PULL_CYCLES + DIODE_CYCLES));
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+        if (!reset_sync_n) begin
+            pull  <= 1'b0;
+            diode <= 1'b0;
+        end else begin
+            pull  <= pull_phase;
+            diode <= diode_phase;
+        end
+    end
 
 endmodule

@@ -32,14 +32,16 @@ xmw4 wout wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=22 L=1.5 nf=2 ad=6.38 as=6.
 * the gate is larger than minimum because it carries the wide slew current. its pmos side is a t-switch, because
 * an lvt pmos is needed to conduct at slow pmos corners and a single one would leak onto vc at fast hot ones
 xmgn wout wide vc vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.35 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ lvt so the full slew current passes near mid-rail at ss_cold
-xmgp1 wout wideb gmid vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ lvt, conducts with vc 0.5 V below vdd at fs -40 C
-xmgp2 gmid wideb vc vdd sky130_fd_pr__pfet_01v8_lvt W=12 L=0.35 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ matches xmgp1
-xmgm gmid wideb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ middle node to vss in the narrow gear, so xmgp2 is reverse biased and leaks nothing onto vc
+xmgp1 wout wideb gmid vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, conducts with vc 0.5 V below vdd at fs -40 C, small for its charge at turn-off
+xmgp2 gmid wideb vc vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmgp1
+xmgm gmid widebd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ middle node to vss in the narrow gear, late and weak so it never pulls on vc through xmgp2
 xmi1n wideb wide vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 xmi1p wideb wide vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for balanced edges
 * the tail switch follows a second inverter so that the gate is open before the wide tail stops
 xmi2n wided wideb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 xmi2p wided wideb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for balanced edges
+xmi3n widebd wided vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmi3p widebd wided vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for balanced edges
 
 * integrator
 xci vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=12 $ 60 pF, large so the narrow ota can run fast mirrors at 100 kHz, bottom plate on the quiet supply

@@ -8,8 +8,11 @@ module gralux_wake_reset_tb;
     logic rst_n;
     logic en;
     logic restart;
+    logic bias_ok;
     logic wide;
     logic ready;
+    logic pull;
+    logic diode;
 
     bit sampling = 1'b0;
     int samples = 0;
@@ -20,22 +23,28 @@ module gralux_wake_reset_tb;
         .rst_n  (rst_n),
         .en     (en),
         .restart(restart),
+        .bias_ok(bias_ok),
         .wide   (wide),
-        .ready  (ready)
+        .ready  (ready),
+        .pull   (pull),
+        .diode  (diode)
     );
 
     always #(CLOCK_PERIOD / 2.0) clk = ~clk;
 
+    task automatic check_known(input string where, input string name, input logic value);
+        if (value !== 1'b0 && value !== 1'b1) begin
+            unknown_outputs++;
+            $display("UNKNOWN at %0.2f ns (%s): %s is %b", $realtime, where, name, value);
+        end
+    endtask
+
     task automatic sample(input string where);
         samples++;
-        if (wide !== 1'b0 && wide !== 1'b1) begin
-            unknown_outputs++;
-            $display("UNKNOWN at %0.2f ns (%s): wide is %b", $realtime, where, wide);
-        end
-        if (ready !== 1'b0 && ready !== 1'b1) begin
-            unknown_outputs++;
-            $display("UNKNOWN at %0.2f ns (%s): ready is %b", $realtime, where, ready);
-        end
+        check_known(where, "wide", wide);
+        check_known(where, "ready", ready);
+        check_known(where, "pull", pull);
+        check_known(where, "diode", diode);
     endtask
 
     // both clock phases, after the flops have settled
@@ -57,6 +66,7 @@ module gralux_wake_reset_tb;
         sample("reset asserted");
         en      = 1'b0;
         restart = 1'b0;
+        bias_ok = 1'b0;
         #0.01 sample("inputs driven");
 
         // quiet reset and release
@@ -64,7 +74,9 @@ module gralux_wake_reset_tb;
         // would set a flop that lacks a reset and hide it from this test.
         repeat (5) @(posedge clk);
         #4.0 en = 1'b1;
-        repeat (20) @(posedge clk);
+        repeat (10) @(posedge clk);
+        #8.0 bias_ok = 1'b1;
+        repeat (10) @(posedge clk);
         #6.0 rst_n = 1'b1;
         repeat (100) @(posedge clk);
         #9.0 pulse_restart(8.0);
@@ -86,6 +98,22 @@ module gralux_wake_reset_tb;
         #7.0 pulse_restart(3.0);
         repeat (10) @(posedge clk);
         #5.0 rst_n = 1'b1;
+        repeat (100) @(posedge clk);
+
+        // bias lost in the preset and in the wide gear, with a restart while it is low
+        #4.0 pulse_restart(8.0);
+        repeat (6) @(posedge clk);
+        #11.0 bias_ok = 1'b0;
+        #0.01 sample("bias_ok fell");
+        repeat (3) @(posedge clk);
+        #2.0 pulse_restart(3.0);
+        repeat (5) @(posedge clk);
+        #13.0 bias_ok = 1'b1;
+        repeat (30) @(posedge clk);
+        #17.0 bias_ok = 1'b0;
+        #0.01 sample("bias_ok fell");
+        repeat (4) @(posedge clk);
+        #9.0 bias_ok = 1'b1;
         repeat (100) @(posedge clk);
 
         sampling = 1'b0;

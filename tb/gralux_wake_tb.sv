@@ -3,6 +3,8 @@
 module gralux_wake_tb;
 
     localparam int  WIDE_CYCLES  = 64;
+    localparam int  PULL_CYCLES  = 5;
+    localparam int  DIODE_CYCLES = 8;
     localparam real CLOCK_PERIOD = 20.0;
     localparam int  EDGE_LIMIT   = 400;
 
@@ -14,6 +16,15 @@ module gralux_wake_tb;
     localparam int RESTART_RISE_EDGES = 3;
     localparam int RESTART_EDGES      = WIDE_CYCLES + 5;
     localparam int HELD_EDGES         = WIDE_CYCLES + 3;
+
+    // rising clock edge on which pull rises, counted as above
+    // Pull rises on the first edge that counts, WIDE_CYCLES - 1 edges before wide
+    // falls, and stays low while a restart request holds the counter at zero.
+    // Pull is high for PULL_CYCLES edges from this one and diode for the next
+    // DIODE_CYCLES, so after en pull is high on edges 3 to 7 and diode on 8 to 15.
+    localparam int ENABLE_PULL_EDGE  = ENABLE_EDGES - WIDE_CYCLES + 1;
+    localparam int RESTART_PULL_EDGE = RESTART_EDGES - WIDE_CYCLES + 1;
+    localparam int HELD_PULL_EDGE    = HELD_EDGES - WIDE_CYCLES + 1;
 
     // offset loop settling at the slow corner, times in ns
     localparam real PI           = 3.14159265358979;
@@ -27,8 +38,11 @@ module gralux_wake_tb;
     logic rst_n;
     logic en;
     logic restart;
+    logic bias_ok;
     logic wide;
     logic ready;
+    logic pull;
+    logic diode;
 
     int  failures      = 0;
     int  edge_count    = 0;
@@ -36,6 +50,17 @@ module gralux_wake_tb;
     bit  monitor_on    = 1'b0;
     real wide_fall_time;
     real ready_rise_time;
+
+    // preset record, edges counted from record_start
+    bit  recording    = 1'b0;
+    int  record_start = 0;
+    int  record_from  = 1;
+    int  pull_first;
+    int  pull_last;
+    int  pull_high;
+    int  diode_first;
+    int  diode_last;
+    int  diode_high;
 
     // six phases from 0.5 ns to 19.5 ns after a rising edge
     localparam int PHASES = 6;
@@ -50,13 +75,20 @@ module gralux_wake_tb;
         return 3.0;
     endfunction
 
-    gralux_wake #(.WIDE_CYCLES(WIDE_CYCLES)) dut (
+    gralux_wake #(
+        .WIDE_CYCLES (WIDE_CYCLES),
+        .PULL_CYCLES (PULL_CYCLES),
+        .DIODE_CYCLES(DIODE_CYCLES)
+    ) dut (
         .clk    (clk),
         .rst_n  (rst_n),
         .en     (en),
         .restart(restart),
+        .bias_ok(bias_ok),
         .wide   (wide),
-        .ready  (ready)
+        .ready  (ready),
+        .pull   (pull),
+        .diode  (diode)
     );
 
     always #(CLOCK_PERIOD / 2.0) clk = ~clk;
@@ -74,14 +106,71 @@ module gralux_wake_tb;
     // gear outputs between edges
     always @(negedge clk) begin
         if (monitor_on) begin
-            if ((wide ^ ready) === 1'bx)
-                fail($sformatf("unknown output (wide %b, ready %b)", wide, ready));
+            if ((wide ^ ready ^ pull ^ diode) === 1'bx)
+                fail($sformatf("unknown output (wide %b, ready %b, pull %b, diode %b)",
+                               wide, ready, pull, diode));
             else if (wide && ready)
                 fail("wide and ready both high");
             else if (!wide && !ready && edge_count - restart_edge >= RESTART_RISE_EDGES)
                 fail("wide and ready both low outside a restart");
         end
     end
+
+    // preset outputs at every change
+    always @(wide, pull, diode) begin
+        #0.001;
+        if (monitor_on) begin
+            if (pull === 1'b1 && diode === 1'b1)
+                fail("pull and diode both high");
+            if ((pull === 1'b1 || diode === 1'b1) && wide !== 1'b1)
+                fail($sformatf("pull %b, diode %b with wide %b", pull, diode, wide));
+        end
+    end
+
+    // preset recorder, sampled before the tasks look at the same edge
+    always @(posedge clk) begin
+        #0.05;
+        if (recording && edge_count - record_start >= record_from) begin
+            if (pull === 1'b1) begin
+                if (pull_high == 0) pull_first = edge_count - record_start;
+                pull_last = edge_count - record_start;
+                pull_high++;
+            end
+            if (diode === 1'b1) begin
+                if (diode_high == 0) diode_first = edge_count - record_start;
+                diode_last = edge_count - record_start;
+                diode_high++;
+            end
+        end
+    end
+
+    task automatic start_record(input int start_edge, input int from_edge);
+        record_start = start_edge;
+        record_from  = from_edge;
+        pull_first   = -1;
+        pull_last    = -1;
+        pull_high    = 0;
+        diode_first  = -1;
+        diode_last   = -1;
+        diode_high   = 0;
+        recording    = 1'b1;
+    endtask
+
+    // Pull and diode must each be high on one unbroken run of edges, so the
+    // first edge, the last edge and the count are all compared.
+    task automatic check_preset(input string label, input int pull_edge);
+        int diode_edge;
+        recording  = 1'b0;
+        diode_edge = pull_edge + PULL_CYCLES;
+        if (pull_first != pull_edge || pull_last != diode_edge - 1 || pull_high != PULL_CYCLES)
+            fail($sformatf("%s: pull high on %0d edges from %0d to %0d, expected %0d to %0d",
+                           label, pull_high, pull_first, pull_last, pull_edge, diode_edge - 1));
+        if (diode_first != diode_edge || diode_last != diode_edge + DIODE_CYCLES - 1
+            || diode_high != DIODE_CYCLES)
+            fail($sformatf("%s: diode high on %0d edges from %0d to %0d, expected %0d to %0d",
+                           label, diode_high, diode_first, diode_last, diode_edge,
+                           diode_edge + DIODE_CYCLES - 1));
+    endtask
 
     function automatic real model_offset(input real elapsed);
         if (elapsed <= SLEW_TIME) return OFFSET_START;
@@ -141,6 +230,8 @@ module gralux_wake_tb;
     task automatic check_reset_state(input string label);
         if (wide !== 1'b1) fail($sformatf("%s: wide is %b in reset", label, wide));
         if (ready !== 1'b0) fail($sformatf("%s: ready is %b in reset", label, ready));
+        if (pull !== 1'b0) fail($sformatf("%s: pull is %b in reset", label, pull));
+        if (diode !== 1'b0) fail($sformatf("%s: diode is %b in reset", label, diode));
     endtask
 
     task automatic wake_from_enable(input real phase, input bit report);
@@ -157,13 +248,39 @@ module gralux_wake_tb;
         en = 1'b1;
         start_time = $realtime;
         start_edge = edge_count;
+        start_record(start_edge, 1);
         wait_wide_fall(start_edge, edges);
         check_fall($sformatf("en rise at phase %0.1f ns", phase), edges, ENABLE_EDGES);
+        check_preset($sformatf("en rise at phase %0.1f ns", phase), ENABLE_PULL_EDGE);
         check_settling($sformatf("en rise at phase %0.1f ns", phase), start_time);
         if (report)
-            $display("en rise at phase %0.1f ns: wide fell on edge %0d, %0.1f ns later, modelled offset %0.3f mV",
-                     phase, edges, wide_fall_time - start_time,
-                     1.0e3 * model_offset(wide_fall_time - start_time));
+            $display("en rise at phase %0.1f ns: pull on edges %0d to %0d, diode %0d to %0d, wide fell on edge %0d, %0.1f ns later, modelled offset %0.3f mV",
+                     phase, pull_first, pull_last, diode_first, diode_last, edges,
+                     wide_fall_time - start_time, 1.0e3 * model_offset(wide_fall_time - start_time));
+    endtask
+
+    task automatic wake_from_bias(input real phase, input bit report);
+        int  edges;
+        int  start_edge;
+        real start_time;
+        bias_ok = 1'b0;
+        #0.01;
+        check_reset_state("bias_ok low");
+        repeat (4) @(posedge clk);
+        check_reset_state("bias_ok low");
+        #(phase);
+        clear_times();
+        bias_ok = 1'b1;
+        start_time = $realtime;
+        start_edge = edge_count;
+        start_record(start_edge, 1);
+        wait_wide_fall(start_edge, edges);
+        check_fall($sformatf("bias_ok rise at phase %0.1f ns", phase), edges, ENABLE_EDGES);
+        check_preset($sformatf("bias_ok rise at phase %0.1f ns", phase), ENABLE_PULL_EDGE);
+        check_settling($sformatf("bias_ok rise at phase %0.1f ns", phase), start_time);
+        if (report)
+            $display("bias_ok rise at phase %0.1f ns: pull on edges %0d to %0d, diode %0d to %0d, wide fell on edge %0d",
+                     phase, pull_first, pull_last, diode_first, diode_last, edges);
     endtask
 
     task automatic restart_pulse(input real phase, input real width, input bit report);
@@ -179,6 +296,7 @@ module gralux_wake_tb;
         restart = 1'b1;
         start_time = $realtime;
         start_edge = edge_count;
+        start_record(start_edge, 1);
         #0.01;
         if (ready !== 1'b0) fail($sformatf("%s: ready did not fall at once", label));
         #(width - 0.01);
@@ -193,10 +311,80 @@ module gralux_wake_tb;
 
         wait_wide_fall(start_edge, edges);
         check_fall(label, edges, RESTART_EDGES);
+        check_preset(label, RESTART_PULL_EDGE);
         check_settling(label, start_time);
         if (report)
-            $display("%s: wide raised, fell on edge %0d, %0.1f ns after the pulse",
-                     label, edges, wide_fall_time - start_time);
+            $display("%s: pull on edges %0d to %0d, diode %0d to %0d, wide fell on edge %0d, %0.1f ns after the pulse",
+                     label, pull_first, pull_last, diode_first, diode_last, edges,
+                     wide_fall_time - start_time);
+    endtask
+
+    // restart while the preset of an en wake runs
+    // Recording starts on the edge where the request is taken, because the
+    // preset of the first wake still runs on the edges before it.
+    task automatic restart_in_preset(input string phase_name, input int pulse_edge, input real width);
+        int    edges;
+        int    start_edge;
+        string label;
+        label = $sformatf("%0.1f ns restart after edge %0d of the %s phase", width, pulse_edge,
+                          phase_name);
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #4.0;
+        en = 1'b1;
+        repeat (pulse_edge) @(posedge clk);
+        #7.0;
+        if (phase_name == "pull" && (pull !== 1'b1 || diode !== 1'b0))
+            fail($sformatf("%s: not in the pull phase at the pulse", label));
+        if (phase_name == "diode" && (pull !== 1'b0 || diode !== 1'b1))
+            fail($sformatf("%s: not in the diode phase at the pulse", label));
+        clear_times();
+        restart = 1'b1;
+        start_edge = edge_count;
+        start_record(start_edge, RESTART_RISE_EDGES);
+        #(width);
+        restart = 1'b0;
+        wait_wide_fall(start_edge, edges);
+        check_fall(label, edges, RESTART_EDGES);
+        check_preset(label, RESTART_PULL_EDGE);
+        $display("%s: pull on edges %0d to %0d, diode %0d to %0d, wide fell on edge %0d",
+                 label, pull_first, pull_last, diode_first, diode_last, edges);
+    endtask
+
+    // bias_ok falls in the wide gear, then rises three edges later
+    task automatic bias_drop(input string label, input int drop_edge, input bit with_restart);
+        int  edges;
+        int  start_edge;
+        real start_time;
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+        #4.0;
+        en = 1'b1;
+        repeat (drop_edge) @(posedge clk);
+        #5.0;
+        if (with_restart) begin
+            restart = 1'b1;
+            #3.0;
+            restart = 1'b0;
+            #5.0;
+        end
+        bias_ok = 1'b0;
+        #0.01;
+        check_reset_state(label);
+        repeat (3) begin
+            @(posedge clk);
+            #0.1;
+            check_reset_state(label);
+        end
+        #6.0;
+        clear_times();
+        bias_ok = 1'b1;
+        start_time = $realtime;
+        start_edge = edge_count;
+        start_record(start_edge, 1);
+        wait_wide_fall(start_edge, edges);
+        check_fall($sformatf("%s, bias_ok rise", label), edges, ENABLE_EDGES);
+        check_preset($sformatf("%s, bias_ok rise", label), ENABLE_PULL_EDGE);
     endtask
 
     initial begin
@@ -209,6 +397,7 @@ module gralux_wake_tb;
         rst_n   = 1'b0;
         en      = 1'b0;
         restart = 1'b0;
+        bias_ok = 1'b0;
         monitor_on = 1'b1;
         #0.01;
         check_reset_state("rst_n low");
@@ -220,7 +409,14 @@ module gralux_wake_tb;
         repeat (WIDE_CYCLES + 20) begin
             @(posedge clk);
             #0.1;
-            check_reset_state("rst_n low, en high");
+            check_reset_state("rst_n low, en high, bias_ok low");
+        end
+        #7.0;
+        bias_ok = 1'b1;
+        repeat (10) begin
+            @(posedge clk);
+            #0.1;
+            check_reset_state("rst_n low, en high, bias_ok high");
         end
 
         // release from rst_n
@@ -229,8 +425,10 @@ module gralux_wake_tb;
         rst_n = 1'b1;
         start_time = $realtime;
         start_edge = edge_count;
+        start_record(start_edge, 1);
         wait_wide_fall(start_edge, edges);
         check_fall("rst_n release", edges, ENABLE_EDGES);
+        check_preset("rst_n release", ENABLE_PULL_EDGE);
         check_settling("rst_n release", start_time);
 
         // steady narrow gear
@@ -238,11 +436,34 @@ module gralux_wake_tb;
             @(posedge clk);
             #0.1;
             if (wide !== 1'b0 || ready !== 1'b1) fail("narrow gear not held");
+            if (pull !== 1'b0 || diode !== 1'b0) fail("preset high in the narrow gear");
         end
 
         // wake from en at several phases
         for (int index = 0; index < PHASES; index++)
             wake_from_enable(phase_at(index), 1'b1);
+
+        // bias_ok low holds the block in reset with rst_n and en high
+        repeat (10) @(posedge clk);
+        #13.0;
+        bias_ok = 1'b0;
+        #0.01;
+        check_reset_state("bias_ok fell in the narrow gear");
+        repeat (WIDE_CYCLES + 20) begin
+            @(posedge clk);
+            #0.1;
+            check_reset_state("bias_ok low, rst_n and en high");
+        end
+
+        // wake from bias_ok at several phases
+        for (int index = 0; index < PHASES; index++)
+            wake_from_bias(phase_at(index), 1'b1);
+
+        // bias_ok falls in the preset, later in the wide gear and before a restart is taken
+        bias_drop("bias_ok fell in the pull phase", ENABLE_PULL_EDGE + 1, 1'b0);
+        bias_drop("bias_ok fell in the diode phase", ENABLE_PULL_EDGE + PULL_CYCLES + 2, 1'b0);
+        bias_drop("bias_ok fell in the wide gear", 40, 1'b0);
+        bias_drop("bias_ok fell after a restart pulse", 40, 1'b1);
 
         // en falls in the wide gear
         en = 1'b0;
@@ -271,8 +492,10 @@ module gralux_wake_tb;
         clear_times();
         rst_n = 1'b1;
         start_edge = edge_count;
+        start_record(start_edge, 1);
         wait_wide_fall(start_edge, edges);
         check_fall("second rst_n release", edges, ENABLE_EDGES);
+        check_preset("second rst_n release", ENABLE_PULL_EDGE);
 
         // restart pulses of one period and shorter
         for (int width_index = 0; width_index < 3; width_index++)
@@ -280,6 +503,15 @@ module gralux_wake_tb;
                 repeat (10) @(posedge clk);
                 restart_pulse(phase_at(index), restart_width(width_index), 1'b1);
             end
+
+        // restart during the preset of a wake
+        for (int width_index = 0; width_index < 3; width_index++) begin
+            restart_in_preset("pull", ENABLE_PULL_EDGE, restart_width(width_index));
+            restart_in_preset("pull", ENABLE_PULL_EDGE + PULL_CYCLES - 1, restart_width(width_index));
+            restart_in_preset("diode", ENABLE_PULL_EDGE + PULL_CYCLES, restart_width(width_index));
+            restart_in_preset("diode", ENABLE_PULL_EDGE + PULL_CYCLES + DIODE_CYCLES - 1,
+                              restart_width(width_index));
+        end
 
         // restart during the wake
         en = 1'b0;
@@ -291,10 +523,12 @@ module gralux_wake_tb;
         clear_times();
         restart = 1'b1;
         start_edge = edge_count;
+        start_record(start_edge, 1);
         #8.0;
         restart = 1'b0;
         wait_wide_fall(start_edge, edges);
         check_fall("restart during the wake", edges, RESTART_EDGES);
+        check_preset("restart during the wake", RESTART_PULL_EDGE);
 
         // two pulses three cycles apart
         repeat (10) @(posedge clk);
@@ -308,12 +542,14 @@ module gralux_wake_tb;
         restart = 1'b1;
         start_time = $realtime;
         start_edge = edge_count;
+        start_record(start_edge, 1);
         #3.0;
         restart = 1'b0;
         wait_wide_fall(start_edge, edges);
         if (edges < HELD_EDGES || edges > RESTART_EDGES)
             fail($sformatf("second of two pulses: wide fell on edge %0d, expected %0d to %0d",
                            edges, HELD_EDGES, RESTART_EDGES));
+        check_preset("second of two pulses", edges - WIDE_CYCLES + 1);
         check_settling("second of two pulses", start_time);
 
         // restart held for many cycles
@@ -328,15 +564,21 @@ module gralux_wake_tb;
             if (ready !== 1'b0) fail("held restart: ready high while restart is high");
             if (edge_count - restart_edge >= RESTART_RISE_EDGES && wide !== 1'b1)
                 fail("held restart: wide low while restart is high");
+            if (edge_count - restart_edge >= RESTART_RISE_EDGES && (pull !== 1'b0 || diode !== 1'b0))
+                fail("held restart: preset high while the counter is held");
         end
         #9.0;
         clear_times();
         restart = 1'b0;
         start_time = $realtime;
         start_edge = edge_count;
+        start_record(start_edge, 1);
         wait_wide_fall(start_edge, edges);
         check_fall("held restart", edges, HELD_EDGES);
+        check_preset("held restart", HELD_PULL_EDGE);
         check_settling("held restart", start_time);
+        $display("held restart: pull on edges %0d to %0d, diode %0d to %0d after the fall, wide fell on edge %0d",
+                 pull_first, pull_last, diode_first, diode_last, edges);
 
         // restart ignored with en low
         en = 1'b0;
@@ -348,6 +590,26 @@ module gralux_wake_tb;
         check_reset_state("restart with en low");
         repeat (3) @(posedge clk);
         wake_from_enable(15.0, 1'b0);
+
+        // restart ignored with bias_ok low
+        repeat (10) @(posedge clk);
+        #3.0;
+        bias_ok = 1'b0;
+        repeat (2) @(posedge clk);
+        #5.0;
+        restart = 1'b1;
+        #8.0;
+        restart = 1'b0;
+        check_reset_state("restart with bias_ok low");
+        repeat (3) @(posedge clk);
+        #4.0;
+        clear_times();
+        bias_ok = 1'b1;
+        start_edge = edge_count;
+        start_record(start_edge, 1);
+        wait_wide_fall(start_edge, edges);
+        check_fall("bias_ok rise after a restart in reset", edges, ENABLE_EDGES);
+        check_preset("bias_ok rise after a restart in reset", ENABLE_PULL_EDGE);
 
         repeat (10) @(posedge clk);
         $display("failures = %0d", failures);
