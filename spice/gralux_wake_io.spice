@@ -8,7 +8,7 @@ ain [%vd(clk vss) %vd(rst_n vss) %vd(en vss) %vd(restart vss) %vd(bias_ok vss)]
 + [clk_d rst_n_d en_d restart_d bias_ok_d] wake_adc
 
 * sequencer rtl in icarus
-.model wake_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/gralux_wake"] delay=10p)
+.model wake_rtl d_cosim (simulation="ivlng" sim_args=["$ROOT/build/gralux_wake"] delay=50p)
 artl [clk_d rst_n_d en_d restart_d bias_ok_d] [wide_d ready_d pull_d diode_d] wake_rtl
 
 * output bridges
