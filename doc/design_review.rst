@@ -116,14 +116,130 @@ fix, and the bench or run that covers it.
 Faults not found by reading: power-down leakage, bias start-up and the phase margin of the TIA. Each has its
 bench (power, startup and stability).
 
+Review of the first whole circuit
+---------------------------------
+
+The first whole receiver was run as it stood at eight more corners (sf and fs at 1.62 V and both
+temperatures, ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, tt with low and with high passives), with
+mismatch on the offset and wake benches at every corner, and with a supply ramp, supply ripple and a dark
+enable. Five serious cases failed. The offset loop was then changed (its preset, V-to-I and wide OTA)
+and the changed loop was read again, as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 12
+     - Residual offset over 30 seeds at fast hot corners: 10.5 mV at ff_hot, 12.7 mV at fs 1.62 V 85 C.
+     - serious
+     - The cause was about 10 nA of switch leakage onto ``vc``. The gear switch PMOS is a long hvt device
+       and the preset no longer switches ``vc`` to vdd. The narrow mirror grew to 8/8 um.
+     - ``residual_offset`` at every corner, 30 seeds
+   * - 13
+     - sf 1.62 V -40 C: the wide gear slews ``vc`` down from vdd for about 1 us, and one mismatch seed
+       never acquires.
+     - serious
+     - ``vc`` is preset at every entry to the wide gear: pulled to vss, then set by the diode-connected
+       V-to-I with four bias units as its load.
+     - ``wake_time_mismatch`` (10 seeds, every corner, 0, 50 and 100 uA), ``make crossed``
+   * - 14
+     - Enable in the dark at ff_hot: the wide gear leaves -22.5 mV, the wake takes 3.25 us.
+     - serious
+     - The V-to-I has the length and current density of the wide mirror, so ``vc`` sits near the mirror
+       gate and the mirror output stays in saturation.
+     - ``wake_time_mismatch`` at 0 uA
+   * - 15
+     - Supply ramp with ``en`` high: the bias stays off at ss_cold.
+     - serious
+     - The start-up node is held high by a weak load and discharged by a copy of the reference current, so
+       it fires whenever the reference is off.
+     - ``ramp_startup`` at every corner
+   * - 16
+     - Supply to differential output: about 2 V/V at 10 MHz and up to 7.8 V/V near 1 GHz, because the
+       replica filter returned to vss.
+     - serious
+     - The filter capacitor is split between vdd and vss, and the replica sink gate is filtered like the
+       main sink gate. 0.3 to 0.5 V/V remains at 10 MHz and 0.9 to 3.8 V/V near 1 GHz, where the main
+       TIA follows vdd through its PMOS while the photodiode holds its input. Not met.
+     - ``supply_rejection`` at every corner, pending with its figure
+
+Review of the changed offset loop
+---------------------------------
+
+The changed loop (V-to-I at the wide mirror's density, a preset held in power-down from a small copy of
+the V-to-I, low-leakage switches, smaller OTAs) was read by one reviewer who had no part in it and was
+given only the specification and the changed plan, with the figures measured on it. The review worked
+by hand calculation with the kit's model files and ran no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The hvt preset switch is 0.3 to 0.5 V below threshold at sf -40 C, and its 1 uA source needs tens
+       of microseconds to pull 60 pF down after a supply ramp. Benches that start from an operating point
+       with ``en`` low hide this.
+     - serious
+     - Confirmed by a supply-ramp bench. The power-down preset was replaced by a preset at every entry to
+       the wide gear, which pulls ``vc`` down with about 1 mA and then sets it through the diode-connected
+       V-to-I.
+     - ``ramp_wake`` at every corner
+   * - L2
+     - Over mismatch the wide OTA's offset (about 3.5 mV sigma estimated) is not removed by 2 us at the
+       slowest narrow corner.
+     - serious
+     - Confirmed: 5.4 mV sigma and three wakes of 2.3 to 2.6 us in 150. The wide OTA now runs at
+       12.5 uA with a 30/2 um mirror, 2.0 to 2.2 mV sigma.
+     - ``wake_time_mismatch``
+   * - L3
+     - With high resistors at slow cold corners the narrow pair may have 10 to 35 mV of drain-source
+       voltage at 100 uA.
+     - serious
+     - Not confirmed at the locked corners with high passives: ss_cold at 100 uA settles with 1.9 mV of
+       systematic offset. At sf 1.62 V -40 C (nominal passives) and 100 uA the pair has about 60 mV and the
+       systematic offset is 5.4 mV, recorded as a thin margin.
+     - ``make crossed``, the offset operating point at 100 uA run once
+   * - L4
+     - A supply ramp with ``en`` high leaves ``vc`` at vdd, and the wide window cannot slew it back.
+     - serious
+     - The preset now runs whenever the wide gear is entered with the reference running, including a
+       ``restart`` after the ramp.
+     - ``ramp_wake``
+   * - L5
+     - A short ``en`` low pulse releases the narrow mirror's held gate onto ``vc``, and a pulse shorter
+       than a clock might be missed by the sequencer.
+     - minor
+     - ``en`` low resets the sequencer asynchronously, so a wide window always follows, and the preset
+       parks the narrow OTA and sets ``vc`` again.
+     - logic bench (asynchronous reset), ``wake``
+   * - L6
+     - The leakage budget used 2 uS of narrow gm; at 85 C it is about 0.85 uS, so 1 nA is 1.2 mV. The fs
+       corner has the fastest PMOS.
+     - minor
+     - The budget uses 1.2 mV per nA. The remaining leakage onto ``vc`` is under 0.5 nA at ff_hot, and fs
+       1.62 V 85 C is among the crossed corners.
+     - ``residual_offset``, ``make crossed``
+
 Departures from the plan
 ------------------------
 
 The built design differs from the reviewed plan in these points, which have not been reviewed again:
 
-- The integrator is 60 pF, not 10 pF, so that the narrow OTA runs at 150 nA with a fast mirror.
-- The V-to-I slope is 0.4 to 0.8 mS, not 100 uS, and the wide crossover reaches 7.5 MHz at ff_cold against
-  the 4.5 MHz planned. The phase margin is 69 degrees or more in both gears at every corner.
-- The wide OTA is degenerated and switched on through a transmission gate of 12 um devices, because a
-  minimum gate could not pass the slew current near mid-rail at ss_cold.
+- The integrator is 60 pF, not 10 pF, so that the narrow OTA runs at 75 nA with a fast mirror.
+- The V-to-I is undegenerated and its slope follows its current, and the wide crossover reaches about
+  7.7 MHz at ff_cold against the 4.5 MHz planned. The sink mirror-gate filter sits near 60 MHz instead,
+  and the phase margin is 67 degrees or more in the wide gear at the five corners.
+- The wide OTA is degenerated and switched on through a transmission gate of 12 um devices.
+- The preset at every entry to the wide gear was added after the review of the changed loop and has not
+  been read again.
 - The TIA inverter uses lvt devices, because standard devices drew 26 times less current at ss_cold.

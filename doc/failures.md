@@ -62,3 +62,94 @@ With the V-to-I gate 0.75 V below vdd at ss_cold, the swing that the plan allows
 the loop, so the narrow cut-off reached 203 kHz at ff_cold and the wide gear at ff_hot settled 29 mV off.
 It was reverted. The narrow OTA drives `vc` down to 0.82 V at ss_cold, which holds 100 uA of light with
 1.3 mV of offset, so the full light range holds with no margin left.
+
+## Residual offset at fast hot corners
+Held at every corner, the residual offset reached 10.5 mV at ff_hot and 12.7 mV at fs 1.62 V 85 C. The
+narrow OTA's mirror was not the cause: its two halves carried the same current to 0.2%. About 10 nA of
+off-state leakage reached `vc`, 1.6 nA from the pfet_01v8 preset switch to vdd and 8.4 nA from the
+PMOS of the gear switch, whose far side floats to vdd once the wide tail is off. At 37 to 45 nA a side the
+narrow OTA turns 1 nA into about 1.2 mV. The gear switch PMOS is now a pfet_01v8_hvt of 12/0.5 um and the
+preset switch to vdd is gone, which leaves picoamperes and 1.3 mV of systematic offset at ff_hot.
+
+## Wide gear offset in the dark at fast hot corners
+With the photodiode dark at ff_hot the wide gear settled 22.5 mV off and the wake took 3.25 us. The
+V-to-I (pfet_01v8_lvt 150/0.45 um, 0.45 kOhm) needed `vc` only 0.22 V below vdd while the wide mirror's
+diode sat 0.43 V below, so the mirror output lost 5% of its current. The V-to-I is now 400/2 um with no
+degeneration, at the length and about the current density of the wide mirror, so `vc` sits near the
+mirror's gate at every corner. The wide gear then settles within 4.4 mV of zero over 13 corners and 0 to
+100 uA of light. Two other sizes were tried first and dropped: a 400/1 um V-to-I with a 75/1 um mirror
+(channel-length modulation left -8 to -10 mV at hot corners in the dark) and an 800/2 um V-to-I (`vc`
+0.1 V above the mirror gate, -7 to -10 mV).
+
+## Acquisition from vdd at sf_cold
+`vc` was preset to vdd in power-down, and the wide gear spent about 1 us slewing it to where the V-to-I
+conducts. At sf 1.62 V -40 C this took the wake to 1.94 us, and in one mismatch seed the loop never
+acquired in 4 us. The first fix held `vc` in power-down at the gate of a 1/40 copy of the V-to-I fed
+with about 1 uA. It passed every bench that starts from an operating point with `en` low, but a reading of
+the changed plan showed its hvt switch barely conducting at cold corners and its 1 uA taking 30 to 50 us
+to pull 60 pF down after a supply ramp. A supply-ramp bench confirmed it: with `en` high through the ramp
+the loop started from vdd and a later `restart` left the output saturated. The loop is now preset each
+time the wide gear is entered with the reference running (see the datasheet). The wake is 0.37 to
+0.68 us at 13 corners, and 0.38 to 0.68 us after a supply ramp with `en` high and a `restart`.
+
+## Preset phases overlapping at sf_cold
+The first two-phase preset took both phase ends from one RC node through inverters with different trip
+points. At sf -40 C the slow NMOS and fast PMOS raised the low trip point to the high one, the diode phase
+lasted 20 ns, and the wake failed with -515 mV left on the output. Each phase now has its own RC (0.15 and
+0.4 us) into an inverter of the same size, so their order does not depend on the corner.
+
+## Narrow gear drift after a restart
+After a supply ramp with `en` high and a `restart`, the output drifted 26 mV out of the band within 2 us
+of the gear change at ss_cold. The narrow OTA had run saturated since power-up, and its mirror gate was
+far from its operating point when `wide` fell. The narrow OTA is now parked during the preset as it is in
+power-down (mirror gate low, source and drain switches open), so it always settles from below.
+
+## Power-down current through the wide mirror
+Holding `vc` at vss in power-down, so that the preset would always pull up, raised the powered-down
+current to 87 to 177 uA. `wide` is high in power-down, so the gear switch joined `vc` to the wide mirror's
+output, whose floating gate left it conducting. The hold was removed, because the preset's own pull-down
+phase does the same job. The powered-down current is 2.0 uA at ff_hot.
+
+## No valid model for a narrow long nfet at ss -40 C
+An nfet_01v8 of W = 0.42 um and L = 20 um made every node NaN at ss_cold, so no operating point was found
+for the whole receiver. W = 0.5 um at the same length works at every corner.
+
+## Loop gain after the V-to-I change
+The undegenerated V-to-I has about three times the slope at 100 uA. With the old OTAs the wide gear fell
+to 42 to 53 degrees of phase margin and the narrow crossover reached 245 kHz at ss 1.98 V -40 C, against a
+200 kHz low cut-off limit. The narrow tail was halved to 75 nA (two 0.5/20 um devices in series), and
+the wide OTA was first run at 31 uA with 15 kOhm degeneration. That gave 66 degrees or more, but over
+mismatch the wide OTA's offset had a sigma of 5.4 mV, mostly from its 80/2 um mirror referred through the
+low transconductance, and 3 of 150 mismatch wakes took 2.3 to 2.6 us. The wide OTA now runs at 12.5 uA
+with a 30/2 um mirror and 5 kOhm degeneration, and the sink mirror-gate filter moved from 14 to 5 kOhm,
+which puts its pole near 60 MHz. Its offset sigma is 2.0 to 2.2 mV and the phase margin 67 degrees or
+more at the five corners. A lvt narrow pair was also tried to widen the loop's range at slow cold
+corners. It moves the tail node up, not down, and raised the offset sigma to 2.8 mV, so it was dropped.
+
+## Bias stays off when the supply ramps with en high
+With the supply ramped 0 to 1.62 V in 10 us and `en` tied high, the reference stayed off at ss_cold and
+fs_cold, and at sf_cold and ss 1.98 V -40 C it started only from leakage, 0.95 and 1.04 us after the
+supply reached 90%. The start-up node was charged only while `en` was low. It now has an always-on weak
+load and is discharged by a quarter copy of the reference current, so the start-up fires whenever the
+reference is off, in any order of supply and enable. A pfet_01v8 of W = 0.42 um and L = 20 um, tried as
+the weak load, stops ngspice at the ss corners with a BSIM4 parameter check, so the load is L = 15 um.
+
+## Supply reaches the signal path unequally
+A 2 MHz low-pass on the replica input of the equaliser returned its 2 pF to vss. Above about 1 MHz the
+main TIA output followed vdd while the reference stayed still, and the supply-to-output gain reached
+2.2 V/V at 10 MHz and 4.4 V/V at 1 GHz at tt, 7.9 V/V at ss_cold. The capacitor is now split, 0.84 pF to
+vdd and 1.2 pF to vss, and the replica sink gate has the same RC as the main sink gate. The gain at
+10 MHz is 0.3 to 0.5 V/V, but the peak near 1 GHz stays at 0.9 to 3.8 V/V, where the main TIA follows vdd
+through its PMOS source and n-well while the photodiode holds its input. Four other attempts are
+recorded with the supply row in the datasheet. The row stays on the pending list with its figure.
+
+## Layout of the core
+LVS refuses ideal elements in a drawn cell, so the core's wire-estimate capacitors first moved to a
+subcircuit of their own and were then deleted once the extraction was simulated. The kit's device
+generator drew garbled cells when `units microns` was set before it was called, so the script keeps
+internal units. Lone gate pads were under the metal 1 minimum area, so each is joined to its neighbour.
+The first floorplan ran six short vertical connections for each net, which put 48 fF on `pd`, 9.6 fF of
+it to `tia`, and cost 23% of the bandwidth at tt once extracted. The main gate buses now face each other
+across the sink band with one vertical connection a net, which leaves 25.6 fF on `pd` and 2.5 fF to
+`tia`. `make layout` did nothing at first, because the target shares its name with the `layout/`
+folder, so it is declared phony.
