@@ -74,7 +74,7 @@ xmpull2 pullmid pull vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=
 xmsn vc diode vidrn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm with the pmos
 xmsp vc diodeb vidrn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ conducts with vc near vdd
 xmpl vidrn diode plsrc vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load switch
-xmplb plsrc vbn vss vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 nf=4 ad=4.64 as=4.64 pd=34 ps=34 $ four bias units, 100 uA at tt
+xmplb plsrc vbn vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ three bias units, 75 uA at tt, between the dark and the full-light currents
 
 * v-to-i and sink mirror
 * xmvi has the length and about the current density of the wide mirror, so vc settles near the mirror's
