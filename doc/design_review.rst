@@ -137,15 +137,16 @@ and the changed loop was read again, as below.
    * - 12
      - Residual offset over 30 seeds at fast hot corners: 10.5 mV at ff_hot, 12.7 mV at fs 1.62 V 85 C.
      - serious
-     - The cause was about 10 nA of switch leakage onto ``vc``. The gear switch PMOS is a long hvt device
-       and the preset no longer switches ``vc`` to vdd. The narrow mirror grew to 8/8 um.
+     - The cause was about 10 nA of switch leakage onto ``vc``. The gear switch's PMOS side is a T-switch
+       whose middle node is pulled to vss in the narrow gear, and nothing switches ``vc`` to vdd. The
+       narrow mirror grew to 8/8 um.
      - ``residual_offset`` at every corner, 30 seeds
    * - 13
      - sf 1.62 V -40 C: the wide gear slews ``vc`` down from vdd for about 1 us, and one mismatch seed
        never acquires.
      - serious
-     - ``vc`` is preset at every entry to the wide gear: pulled to vss, then set by the diode-connected
-       V-to-I with four bias units as its load.
+     - ``vc`` is preset at every entry to the wide gear: pulled to vss for 5 clock cycles, then set for 8
+       cycles by the diode-connected V-to-I with three bias units as its load.
      - ``wake_time_mismatch`` (10 seeds, every corner, 0, 50 and 100 uA), ``make crossed``
    * - 14
      - Enable in the dark at ff_hot: the wide gear leaves -22.5 mV, the wake takes 3.25 us.
@@ -199,7 +200,8 @@ by hand calculation with the kit's model files and ran no simulation.
        slowest narrow corner.
      - serious
      - Confirmed: 5.4 mV sigma and three wakes of 2.3 to 2.6 us in 150. The wide OTA now runs at
-       12.5 uA with a 30/2 um mirror, 2.0 to 2.2 mV sigma.
+       12.5 uA with a 22/1.5 um mirror, 2.6 to 3.0 mV sigma, and the worst wake over 150 seeds is
+       1.25 us.
      - ``wake_time_mismatch``
    * - L3
      - With high resistors at slow cold corners the narrow pair may have 10 to 35 mV of drain-source
@@ -230,6 +232,50 @@ by hand calculation with the kit's model files and ran no simulation.
        1.62 V 85 C is among the crossed corners.
      - ``residual_offset``, ``make crossed``
 
+Review of the preset as built
+-----------------------------
+
+The preset as first built (two RC delays in the offset block, triggered by ``bias_on`` and ``wide``) was
+read by another reviewer who had no part in it, given only the specification and the plan as built with
+its figures, again by hand calculation and with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L7
+     - An RC node only partly discharged by a short gap (``restart`` 200 ns after ``wide`` falls, ``en``
+       low for 100 ns to 0.6 us) gives a pull-down with no diode phase. ``vc`` is left near vss and the
+       narrow gear needs about 0.5 ms.
+     - serious
+     - The phases come from the sequencer's counter (``pull`` 5 cycles, ``diode`` 8 cycles), restarted at
+       every entry to the wide gear.
+     - logic bench (phase timing after ``en``, ``bias_ok`` and ``restart``, and a ``restart`` inside each
+       phase), ``wake_time_mismatch``
+   * - L8
+     - After a slow supply ramp with ``en`` and ``rst_n`` high the wide window can end before the
+       reference starts, so no preset runs.
+     - serious
+     - The sequencer is held in reset until ``bias_ok`` (the bias block's ``bias_on``) is high.
+     - logic bench (``bias_ok`` low holds reset), ``ramp_wake``
+   * - L9
+     - A ``restart`` pulse shorter than a clock period may be missed by a two-flop synchroniser.
+     - minor
+     - None needed: ``restart`` sets a capture flop asynchronously (case R4).
+     - logic bench, pulses of 20, 8 and 3 ns at six clock phases
+   * - L10
+     - With the clock running in power-down, the sequencer's flops and clock buffer may draw 9 to 15 uA
+       at 1.98 V, above the 10 uA limit, and no figure includes them.
+     - minor
+     - Not simulated: the sequencer runs as RTL in co-simulation. The datasheet allows ``clk`` to stop
+       while ``en`` is low, and the gate-level supply current waits for the flow.
+     - pending item ``sequencer-supply-current``
+
 Departures from the plan
 ------------------------
 
@@ -240,6 +286,7 @@ The built design differs from the reviewed plan in these points, which have not 
   7.7 MHz at ff_cold against the 4.5 MHz planned. The sink mirror-gate filter sits near 60 MHz instead,
   and the phase margin is 67 degrees or more in the wide gear at the five corners.
 - The wide OTA is degenerated and switched on through a transmission gate of 12 um devices.
-- The preset at every entry to the wide gear was added after the review of the changed loop and has not
-  been read again.
+- The preset's phases moved from RC delays to the sequencer after the last review (cases L7 and L8), and
+  the gear switch's PMOS side became an lvt T-switch after the crossed corners. Neither change has been
+  read again.
 - The TIA inverter uses lvt devices, because standard devices drew 26 times less current at ss_cold.

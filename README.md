@@ -27,28 +27,36 @@ sequencer.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gralux.toml` on the schematic, with estimated wire
-loads and no layout. The worst value over the five corners is given unless a corner is named.
+Every figure below comes from `signoff run signoff/gralux.toml` at the five locked corners, with
+`gralux_core` simulated from its extracted layout and every other block from its schematic with
+estimated wire loads. The worst value over the corners is given unless a corner is named. The datasheet
+gives each corner, the crossed corners and the layout.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
 | Bit errors, PRBS7, 254 bits after wake | 0 | 0 | every corner |
-| Vertical eye, 20 uA pk-pk | at least 150 mV | 351 mV | ff_hot |
+| Vertical eye, 20 uA pk-pk | at least 150 mV | 349 mV | ff_hot |
 | Transimpedance | at least 80 dBOhm | 85.7 dBOhm | ff_hot |
-| Bandwidth | at least 600 MHz | 690 MHz | ff_hot |
+| Bandwidth | at least 600 MHz | 695 MHz | ff_hot |
 | Input-referred noise to 2 GHz | at most 0.6 uA | 0.19 uA | ss_hot |
-| Wake time, 50 uA DC | at most 2 us | 1.14 us | ss_cold |
-| Residual offset, mean and 3 sigma, 30 seeds | at most 10 mV | 5.4 mV | tt |
-| Narrow-gear low cut-off | at most 200 kHz | 127 kHz | ff_cold |
+| Wake time, 50 uA DC | at most 2 us | 0.69 us | ss_hot |
+| Residual offset, mean and 3 sigma, 30 seeds, every corner | at most 10 mV | 6.95 mV | ss_hot |
+| Narrow-gear low cut-off | at most 200 kHz | 108 kHz | ff_cold |
 | Power enabled | at most 25 mW | 15.6 mW | tt |
-| Current powered down | at most 10 uA | 2.1 uA | ff_hot |
-| TIA phase margin | at least 45 deg | 69 deg | ss_cold |
-| Offset loop phase margin, both gears | at least 60 deg | 69 deg | ss_cold |
-| Bias start-up | at most 300 ns | 70 ns | ss_cold |
-| Wake time over 10 mismatch seeds | at most 2 us | 1.39 us | ff_hot |
+| Current powered down | at most 10 uA | 2.3 uA | ff_hot |
+| TIA phase margin | at least 45 deg | 68 deg | ss_cold |
+| Offset loop phase margin, both gears | at least 60 deg | 70 deg | ss_cold |
+| Bias start-up from `en` | at most 300 ns | 66 ns | ss_cold |
+| Bias start-up after a supply ramp with `en` high | at most 0.3 us | 0 us | every corner |
+| Wake after a supply ramp with `en` high and a `restart` | at most 2 us | 0.59 us | ss_hot |
+| Wake time over 10 mismatch seeds at 0, 50 and 100 uA | at most 2 us | 1.25 us | ss_hot, dark |
+| Supply to differential output, 10 kHz to 1 GHz | at most 0.5 V/V | 3.6 V/V, not met | ss_cold |
+| Main against replica TIA output, 30 seeds, drawn core alone | within 20 mV | 11.0 mV | tt |
 
-The model rows, the wake sequencer's OpenROAD flow and the drawn core are not built yet. They stand in
-`signoff/pending`, which CI prints, with every other open item.
+The drawn core passes DRC in KLayout and Magic and matches in netgen (`signoff run
+signoff/gralux_core.toml`). The supply rejection row, the model rows, the wake sequencer's OpenROAD flow
+and the datasheet plots are open. They stand in `signoff/pending`, which CI prints, with every other
+open item.
 
 ## Tools
 
@@ -59,7 +67,8 @@ The project needs these on the machine:
 | `signoff` | the sign-off: it runs every bench at every corner and holds each figure to the specification. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means every failure is on the pending list. |
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the wake sequencer, in its own benches and inside ngspice |
-| SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models and the sky130_fd_sc_hd buffer |
+| SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models, Magic's device generators and the sky130_fd_sc_hd buffer |
+| Magic, netgen and KLayout | drawing the core (`make layout`), and the DRC, LVS and extraction that `signoff` runs |
 | Python 3.11 with NumPy and pytest | gm/ID tables, stimulus, eye and wake measurement, tests |
 
 ## Running
@@ -81,8 +90,11 @@ Device sizes come from gm/ID tables that `make tables` builds in `build/gmid` fr
 nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at several lengths. `python3 -m gralux.gmid size
 nfet_01v8_lvt 0.15 8 1e-3` reads them back as a width, g_m, g_m/g_ds and f_T.
 
-`make sinkrange` sweeps the main sink against the V-to-I gate at every corner and keeps the result in
-`build/sweeps/sinkrange.txt`. No row judges it.
+`make sinkrange` sweeps the main sink against the V-to-I gate at every corner, on the schematic, and keeps
+the result in `build/sweeps/sinkrange.txt`. `make crossed` runs the short benches once at eight crossed
+corners (sf and fs at 1.62 V and both temperatures, ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, tt
+with low and with high passives) and keeps the output in `build/crossed/crossed.txt`. No row judges
+either, and the datasheet records both.
 
 ## Layout of the repository
 

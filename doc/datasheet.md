@@ -1,13 +1,13 @@
 # Gralux datasheet
 
 Gralux turns the photocurrent of an on-chip photodiode into a differential swing for a sampler at
-1 Gb/s. It is DC-coupled and powers down between bursts. On enable it acquires the average photocurrent
-in a wide loop gear, then holds it in a narrow gear for the burst.
+1 Gb/s. It is DC-coupled and powers down between bursts. On enable it presets its offset loop, acquires
+the average photocurrent in a wide loop gear, then holds it in a narrow gear for the burst.
 
-Every figure in this datasheet comes from `signoff run signoff/gralux.toml` on the schematic, with
-estimated wire loads and no extracted layout, unless another run is named. The core is drawn, and
-`make layout-png` plots it to `doc/gralux_core_layout.png` with `layout/plot_layout.py`, but these runs
-still simulate its schematic.
+Unless another run is named, every figure comes from `signoff run signoff/gralux.toml` at the five
+locked corners. In that run `gralux_core` is simulated from its extracted layout (capacitance only) and
+every other block from its schematic with estimated wire loads. Crossed corners come from
+`make crossed`, which runs the short benches once at eight more corners without mismatch.
 
 ## Signal path
 
@@ -16,35 +16,57 @@ The main TIA is a self-biased inverter (nfet_01v8_lvt 24/0.15 um, pfet_01v8_lvt 
 replica sink lifts both TIA outputs by about 220 mV, which keeps the equaliser tails in saturation at
 ss_cold. The replica output reaches the equaliser through a 40 kOhm, 2 pF low-pass filter, so its noise
 stays out of the band. The filter capacitor is split between vdd (0.84 pF) and vss (1.2 pF), because the
-main TIA output follows vdd by about 0.41 V/V above the offset loop's cut-off. A supply change then reaches
-both equaliser inputs alike up to about 100 MHz.
+main TIA output follows vdd by about 0.41 V/V above the offset loop's cut-off.
 
-The equaliser is an nfet_01v8_lvt pair at 1 mA a side with 250 Ohm and 1 pF between the sources and
-280 Ohm loads. Its gain is near 1 at DC and rises toward 3 above its zero. Each post-amplifier stage is a
-2 mA CML stage with 350 Ohm loads and a gain of about 2.4. Every tail is a multiple of the bias unit
+The equaliser is an nfet_01v8_lvt pair at 1 mA a side with 250 Ohm and 1.15 pF between the sources and
+280 Ohm loads. Its gain is near 1 at DC and rises above its zero near 550 MHz. Each post-amplifier stage
+is a 2 mA CML stage with 350 Ohm loads and a gain of about 2.4. Every tail is a multiple of the bias unit
 (nfet_01v8 4/0.5 um, 25 uA at tt) from a constant-gm reference, which holds g_m R_L across corners.
 
 ## Offset loop
 
-The narrow OTA (nfet_01v8 pair 4/8 um, pfet_01v8_lvt mirror 6/6 um, 150 nA tail) senses the
-post-amplifier outputs and integrates on a 60 pF MIM capacitor. The wide OTA (degenerated pair, 75 uA
-tail) joins it through a transmission gate while `wide` is high. The integrator voltage drives a
-pfet_01v8_lvt V-to-I, whose current a 1:1 mirror copies into the main sink at the TIA input. The loop
-forces the narrow OTA's input to its own offset, so every offset ahead of it is removed.
+The narrow OTA (nfet_01v8 pair 4/8 um, pfet_01v8_lvt mirror 8/8 um, 75 nA tail) senses the
+post-amplifier outputs and integrates on a 60 pF MIM capacitor (`vc`). The wide OTA (nfet_01v8 pair
+24/4 um with 5 kOhm source degeneration, pfet_01v8_lvt mirror 22/1.5 um, 12.5 uA tail) joins it while
+`wide` is high. Its gear switch is an lvt NMOS beside an lvt PMOS T-switch, whose middle node is pulled to
+vss in the narrow gear so that nothing leaks onto `vc`. The integrator drives a pfet_01v8_lvt V-to-I of
+400/2 um, at the length and about the current density of the wide mirror, so `vc` settles near that
+mirror's gate and the wide OTA stays balanced at every corner and light level. An NMOS mirror copies the
+V-to-I current 1:1 into the main sink through a 5 kOhm, 200 fF gate filter. The replica sink gate has the
+same filter. The loop forces the narrow OTA's input to its own offset, so every offset ahead of it is
+removed.
 
-| Gear | Crossover, worst corner | Phase margin, worst corner |
+| Gear | Crossover at 100 uA of light | Phase margin |
 |---|---|---|
-| narrow (at 100 uA of light) | 136 kHz, ff_cold | 86 deg, ff_cold |
-| wide (at 100 uA of light) | 7.5 MHz, ff_cold | 69 deg, ss_cold |
+| narrow | 42 (ss_hot) to 122 kHz (ff_cold) | 80 deg or more |
+| wide | 3.8 (ss_hot) to 7.7 MHz (ff_cold) | 69.8 deg worst, ss_cold |
 
-The wide crossover at ff_cold is above the 4.5 MHz the plan aimed at, because the V-to-I is steeper than
-planned at high current. The phase margin still meets the 60 degree limit at every corner.
+Each entry to the wide gear starts with a preset. For 5 clock cycles (`pull`) two stacked nfet_01v8
+pull `vc` to vss. For the next 8 cycles (`diode`) a transmission gate joins `vc` to the V-to-I's drain
+and three bias units load it, so the diode-connected V-to-I pulls `vc` up within tens of nanoseconds to
+its own 75 uA point, between the dark and the full-light currents. The sink mirror is unfed and the narrow OTA parked (mirror gate low, source and
+drain switches open) until both phases end. The loop therefore starts within about 0.1 V of its
+operating point at every corner, wherever power-down, a supply ramp or the last burst left `vc`, and the
+wide gear only has to correct the light level.
 
-The V-to-I reaches 150 uA of sink current with its gate 0.84 V below vdd at ss_cold and 0.38 V below vdd
-at ff_hot (`make sinkrange`, every corner). At ss_cold this is further than the 0.75 V swing that the
-plan gave the integrator, where the sink carries 91 uA. A separate operating point at ss_cold with 100 uA
-of light (ngspice, the offset deck with the light raised, run once) settled with the integrator at
-0.82 V and 1.3 mV of output offset, so the loop holds the full photocurrent range there with no margin.
+## Wake sequence
+
+`gralux_wake` holds itself in reset while `rst_n`, `en` or `bias_ok` is low, and releases through two
+synchroniser flops. From the release, or from a `restart` request, it raises `pull` for 5 cycles, then
+`diode` for 8 cycles, and keeps `wide` high for 64 cycles in all. `ready` rises when `wide` falls. At
+50 MHz `wide` falls 1.32 us after enable. `bias_ok` is the bias block's own start-up state (`bias_on`),
+so no window starts before the reference runs.
+
+| Corner | Wake time, 50 uA (us) | Offset before `wide` falls (mV) | Step at the gear change (mV) |
+|---|---|---|---|
+| tt | 0.56 | 0.46 | -0.45 |
+| ss_cold | 0.59 | 0.69 | -3.60 |
+| ss_hot | 0.69 | 0.74 | -0.68 |
+| ff_cold | 0.47 | 0.26 | -0.43 |
+| ff_hot | 0.44 | 0.12 | 2.18 |
+
+The wake time is read where the output last enters the 10 mV band, so the gear change costs nothing
+while its step stays small.
 
 ## Ports
 
@@ -55,68 +77,113 @@ of light (ngspice, the offset deck with the light raised, run once) settled with
 | `en` | input | 1.8 V CMOS, high enables every block |
 | `clk` | input | 50 MHz clock for the sequencer |
 | `rst_n` | input | chip reset, active low, asynchronous |
-| `restart` | input | burst start, a pulse of any width re-enters the wide gear |
+| `restart` | input | burst start, a pulse of any width re-enters the wide gear with its preset |
 | `outp`, `outn` | output | differential data, outp above outn for light, 50 fF load each |
 | `ready` | output | high once the narrow gear holds, low at once on `restart` |
 
 ## Operating conditions
 
-The loop acquires whatever average it sees during the wide gear. The light on `pd` from enable (or from a
-`restart` pulse) until `ready` rises must therefore have the payload's average current: a balanced
-preamble or the payload itself. A level held at the laser's one current leaves the narrow gear off
-centre for microseconds. The narrow gear alone cannot acquire a burst, so a burst that starts after
-`ready` needs a `restart` pulse.
-
-`en` must rise after the supply is up. The bias start-up is armed only while `en` is low, and with `en`
-tied high during a supply ramp the reference was seen to stay off at ss_cold (bias block run on its own).
+- Supply 1.62 to 1.98 V, -40 to 85 C, average photocurrent 0 to 100 uA.
+- Start-up: the supply and `en` may come in either order. The reference starts from a supply ramp with
+  `en` high (0 to vdd in 10 us, every corner) and from an `en` edge. With `en` and `rst_n` high through
+  the ramp the sequencer waits for the reference, and a later `restart` presets and acquires as after an
+  enable.
+- Light during the wide gear: the loop acquires whatever average it sees during the wide gear, so the
+  light from enable or from a `restart` pulse until `ready` rises must have the payload's average
+  current (a balanced preamble or the payload itself). The narrow gear alone cannot acquire a burst, so a
+  burst that starts after `ready` needs a `restart` pulse.
+- Supply ripple: the supply-to-output gain is 0.33 to 0.52 V/V at 10 MHz but reaches 0.77 to 3.6 V/V near
+  1 GHz. Ripple above 100 MHz must be kept off `vdd` (see Limits not met).
+- `clk` may stop while `en` is low. The sequencer's own supply current is in no figure here, because it
+  runs as RTL in co-simulation.
 
 ## Characteristics
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Eye opening, 20 uA pk-pk, PRBS7 (mV) | 536 | 665 | 647 | 417 | 351 | at least 150 |
+| Eye opening, 20 uA pk-pk, PRBS7 (mV) | 534 | 662 | 646 | 414 | 349 | at least 150 |
 | Bit errors in 254 bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | Transimpedance (dBOhm) | 88.9 | 91.2 | 90.6 | 86.9 | 85.7 | at least 80 |
-| Bandwidth (MHz) | 1021 | 1156 | 971 | 972 | 690 | at least 600 |
-| Input-referred noise to 2 GHz (uA) | 0.177 | 0.176 | 0.190 | 0.160 | 0.173 | at most 0.6 |
-| Wake time, 50 uA DC (us) | 0.56 | 1.14 | 0.73 | 0.46 | 0.38 | at most 2 |
-| Narrow-gear low cut-off (kHz) | 80 | 88 | 48 | 127 | 72 | at most 200 |
-| Power enabled (mW) | 15.6 | 8.0 | 11.2 | 21.8 | 26.3 | at most 25 at tt |
-| Current powered down (uA) | 0.16 | 0.25 | 0.21 | 0.11 | 2.14 | at most 10 |
-| TIA phase margin (deg) | 82.9 | 69.0 | 77.5 | 87.5 | 91.7 | at least 45 |
-| Offset loop phase margin (deg) | 72.1 | 69.2 | 74.4 | 70.8 | 75.6 | at least 60 |
-| Bias start-up (ns) | 52 | 70 | 51 | 56 | 38 | at most 300 |
-| Equaliser tail V_DS - V_DSAT (mV) | 153 | 73 | 80 | 231 | 220 | |
-| Supply to differential output gain at 10 MHz (V/V) | 0.17 | 0.26 | 0.20 | 0.14 | 0.11 | |
-| Supply to differential output gain, 10 kHz to 1 GHz (V/V) | 1.51 | 4.46 | 1.85 | 1.81 | 1.31 | at most 0.5, not met |
+| Bandwidth (MHz) | 1001 | 1084 | 936 | 962 | 695 | at least 600 |
+| Input-referred noise to 2 GHz (uA) | 0.178 | 0.172 | 0.189 | 0.163 | 0.178 | at most 0.6 |
+| Wake time, 50 uA DC (us) | 0.56 | 0.59 | 0.69 | 0.47 | 0.44 | at most 2 |
+| Wake after a supply ramp with `en` high and a `restart` (us) | 0.46 | 0.48 | 0.59 | 0.50 | 0.49 | at most 2 |
+| Narrow-gear low cut-off (kHz) | 69 | 82 | 38 | 108 | 58 | at most 200 |
+| Power enabled (mW) | 15.6 | | | | | at most 25 at tt |
+| Current powered down (uA) | 0.24 | 0.21 | 0.35 | 0.15 | 2.34 | at most 10 |
+| TIA phase margin (deg) | 82.2 | 68.4 | 76.7 | 87.0 | 91.2 | at least 45 |
+| Offset loop phase margin (deg) | 72.4 | 69.8 | 76.7 | 71.6 | 76.3 | at least 60 |
+| Bias start-up from `en` (ns) | 62 | 66 | 52 | 59 | 57 | at most 300 |
+| Bias start-up after a supply ramp with `en` high (us) | 0 | 0 | 0 | 0 | 0 | at most 0.3 |
+| Equaliser tail V_DS - V_DSAT (mV) | 153 | 73 | 80 | 230 | 220 | |
+| Peaking of the transimpedance (dB) | 0.0 | 1.24 | 0.49 | 0.0 | 0.0 | |
+| Supply to differential output at 10 MHz (V/V) | 0.49 | 0.52 | 0.51 | 0.42 | 0.33 | |
+| Supply to differential output, 10 kHz to 1 GHz (V/V) | 0.77 | 3.60 | 1.58 | 0.93 | 0.82 | at most 0.5, not met |
 
-The residual output offset over 30 mismatch seeds at tt is 5.4 mV (mean and 3 sigma), against 10 mV.
-The wake time over 10 mismatch seeds is at most 0.61 us at tt and 1.39 us at ff_hot, where one seed
-left the wide gear 10.8 mV off and the narrow gear brought it into the band after the change. Mismatch
-was run at tt and ff_hot only.
+The noise figure is an estimate from `.noise`, integrated from 10 kHz to 2 GHz at the differential
+output and divided by the transimpedance at 30 MHz.
 
-The supply rejection row is not met. Its peak lies between 300 MHz and 1 GHz, where the main TIA output
-follows vdd through its PMOS source and n-well by 0.6 to 1.0 V/V while the replica side is filtered. Between
-100 kHz and 3 MHz the main sink adds about 0.1 V/V that the replica sink does not, because the V-to-I's
-drain follows vdd. The supply bench drives only `vdd`, and the photodiode cathode stays on its own quiet
-supply.
+The residual output offset over 30 mismatch seeds in the narrow gear with 50 uA of light is 6.95 mV
+(|mean| + 3 sigma) at ss_hot, its worst corner, against 10 mV. Its sigma is 1.5 to 1.7 mV and its mean
+1.4 to 1.8 mV at the five corners.
 
-The noise figure is an estimate from `.noise`, integrated from 10 kHz to 2 GHz at the differential output
-and divided by the transimpedance at 30 MHz.
+Over 10 mismatch seeds at each corner and at 0, 50 and 100 uA of light (150 runs), the wake time is at
+most 1.25 us, at ss_hot in the dark. The wide OTA's own offset has a sigma of 2.6 to 3.0 mV (3.8 mV at
+ss_hot in the dark, where the wide gear is still settling when `wide` falls), and the gear step stays
+under 6.3 mV.
 
-## Wake sequence
+`make sinkrange` sweeps the main sink against the V-to-I gate with 100 uA of light, on the schematic.
+The sink reaches 150 uA with the gate 0.46 (ff_hot) to 0.83 V (ss_cold) below vdd, and carries 130 nA
+at ff_hot with the gate at vdd.
 
-`wide` is high in reset and for 64 clock cycles after the synchronised enable or a `restart` request,
-then falls, and `ready` rises with it. At 50 MHz `wide` falls 1.32 us after enable.
+## Crossed corners
 
-| Corner | Output offset before `wide` falls (mV) | Step at the gear change (mV) |
-|---|---|---|
-| tt | -2.4 | -0.9 |
-| ss_cold | -1.2 | -4.2 |
-| ss_hot | -1.4 | -1.3 |
-| ff_cold | -2.9 | -0.8 |
-| ff_hot | -7.3 | 1.0 |
+`make crossed` runs the short benches once, without mismatch, at eight more corners and keeps the output
+in `build/crossed/crossed.txt`. Every row is met there except the supply rejection.
 
-The offset before the change is the wide OTA's own offset, which the narrow gear then removes with its
-own time constant. At ff_hot its systematic part uses most of the 10 mV band. Over 10 mismatch seeds it
-spans -5.8 to 4.2 mV at tt and -10.8 to -0.1 mV at ff_hot.
+| Corner | Bandwidth (MHz) | Transimpedance (dBOhm) | Noise (uA) | Wake (us) | Wake after ramp (us) | Loop phase margin (deg) | Low cut-off (kHz) | Powered down (uA) | Supply gain (V/V) |
+|---|---|---|---|---|---|---|---|---|---|
+| sf 1.62 V -40 C | 1126 | 88.6 | 0.177 | 0.50 | 0.46 | 71.0 | 86 | 0.18 | 1.82 |
+| sf 1.62 V 85 C | 946 | 88.0 | 0.196 | 0.58 | 0.50 | 77.2 | 47 | 0.29 | 0.81 |
+| fs 1.62 V -40 C | 1031 | 89.3 | 0.163 | 0.54 | 0.52 | 71.8 | 79 | 0.19 | 1.19 |
+| fs 1.62 V 85 C | 626 | 88.3 | 0.163 | 0.55 | 0.59 | 78.6 | 36 | 1.36 | 0.61 |
+| ff 1.62 V 85 C | 654 | 85.2 | 0.178 | 0.45 | 0.50 | 79.1 | 45 | 1.46 | 0.53 |
+| ss 1.98 V -40 C | 1143 | 92.0 | 0.162 | 0.58 | 0.49 | 65.0 | 104 | 0.23 | 2.69 |
+| tt, passives low | 1048 | 85.9 | 0.197 | 0.49 | 0.45 | 75.1 | 67 | 0.20 | 0.60 |
+| tt, passives high | 958 | 91.2 | 0.165 | 0.66 | 0.50 | 70.2 | 70 | 0.30 | 1.18 |
+
+The thinnest margins are the bandwidth at fs 1.62 V 85 C (626 MHz) and the wide gear's phase margin at
+ss 1.98 V -40 C (65.0 deg). With 100 uA of light at sf 1.62 V -40 C the narrow pair has about 60 mV of
+drain-source voltage, and the narrow gear settles with about 5 mV of systematic offset (an operating point
+run once while designing).
+
+## Layout
+
+`gralux_core` is drawn by `layout/gralux_core.tcl` with the kit's Magic device generators, 1495 um2.
+Each TIA's devices are split into six units and placed ABBA ABBA ABBA with a dummy at each end of the
+PMOS and NMOS rows. The two feedback resistors and the two degeneration resistors each sit in one array
+with a dummy at both ends. The sinks are common-centroid units, every unit in the same orientation. The
+PMOS rows and the power switches share an n-well ringed by n-taps, and the NMOS rows and the sinks sit in
+p-tap rings. `signoff run signoff/gralux_core.toml` finds no DRC error in KLayout or Magic and an LVS
+match, with 239 fF of wiring capacitance, and holds the main-to-replica output difference in the dark
+to 11.0 mV (|mean| + 3 sigma over 30 mismatch seeds at tt) against 20 mV. The extraction puts 25.6 fF on `pd`, of which 2.5 fF couples to `tia`.
+
+![gralux_core layout, made by layout/plot_layout.py](gralux_core_layout.png)
+
+## Limits not met
+
+The supply rejection row (at most 0.5 V/V from 10 kHz to 1 GHz, a project row) is not met: 3.60 V/V at
+ss_cold near 1 GHz. Up to about 100 MHz the gain stays near 0.5 V/V. Above that the main TIA
+output follows vdd through its PMOS source and n-well while the photodiode holds its input, and no
+passive network on the replica side tracks that over corners. These attempts were run with `signoff sim` at a few corners and recorded. The last two were run with the first offset loop, before its V-to-I changed.
+
+| Attempt | Result |
+|---|---|
+| filter capacitor split 0.41 to vdd (kept) | 0.77 to 3.6 V/V peak, 0.33 to 0.52 V/V at 10 MHz |
+| split at 0.32, the ratio at 10 MHz once the V-to-I was at L = 2 um | 1.6 (tt) and 4.5 V/V (ss_cold) peak, 0.17 to 0.27 V/V at 10 MHz |
+| a 1 pF, 0.7 kOhm branch from the filter node to vdd | 1.5 and 4.3 V/V peak, 0.9 to 1.3 V/V at 10 MHz |
+| a 250 fF MIM dummy on the replica input with the main sink's gate filter on the replica sink, no equaliser filter | 0.53 (ideal dummy) to 2.36 V/V (MIM dummy at ss_cold), the MIM moving with corner |
+| TIA PMOS wells on their sources and 10 pF from each switched TIA supply to vss | 0.77 (tt) to 1.41 V/V (ss_cold) peak |
+
+A matched supply for both TIAs behind a filter, or a dummy photodiode on the replica input, is the
+direction left. The model rows, the sequencer's OpenROAD flow and the datasheet plots are not built yet.

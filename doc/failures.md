@@ -68,8 +68,9 @@ Held at every corner, the residual offset reached 10.5 mV at ff_hot and 12.7 mV 
 narrow OTA's mirror was not the cause: its two halves carried the same current to 0.2%. About 10 nA of
 off-state leakage reached `vc`, 1.6 nA from the pfet_01v8 preset switch to vdd and 8.4 nA from the
 PMOS of the gear switch, whose far side floats to vdd once the wide tail is off. At 37 to 45 nA a side the
-narrow OTA turns 1 nA into about 1.2 mV. The gear switch PMOS is now a pfet_01v8_hvt of 12/0.5 um and the
-preset switch to vdd is gone, which leaves picoamperes and 1.3 mV of systematic offset at ff_hot.
+narrow OTA turns 1 nA into about 1.2 mV. The gear switch PMOS was first made a pfet_01v8_hvt of
+12/0.5 um (later an lvt T-switch, below) and the preset switch to vdd is gone, which leaves under 0.5 nA
+and 1.3 mV of systematic offset at ff_hot.
 
 ## Wide gear offset in the dark at fast hot corners
 With the photodiode dark at ff_hot the wide gear settled 22.5 mV off and the wake took 3.25 us. The
@@ -88,15 +89,59 @@ acquired in 4 us. The first fix held `vc` in power-down at the gate of a 1/40 co
 with about 1 uA. It passed every bench that starts from an operating point with `en` low, but a reading of
 the changed plan showed its hvt switch barely conducting at cold corners and its 1 uA taking 30 to 50 us
 to pull 60 pF down after a supply ramp. A supply-ramp bench confirmed it: with `en` high through the ramp
-the loop started from vdd and a later `restart` left the output saturated. The loop is now preset each
-time the wide gear is entered with the reference running (see the datasheet). The wake is 0.37 to
-0.68 us at 13 corners, and 0.38 to 0.68 us after a supply ramp with `en` high and a `restart`.
+the loop started from vdd and a later `restart` left the output saturated. The loop is now preset at
+each entry to the wide gear (see the datasheet). The wake is 0.44 to 0.69 us at 13 corners, and 0.45 to
+0.59 us after a supply ramp with `en` high and a `restart`.
 
 ## Preset phases overlapping at sf_cold
 The first two-phase preset took both phase ends from one RC node through inverters with different trip
 points. At sf -40 C the slow NMOS and fast PMOS raised the low trip point to the high one, the diode phase
 lasted 20 ns, and the wake failed with -515 mV left on the output. Each phase now has its own RC (0.15 and
 0.4 us) into an inverter of the same size, so their order does not depend on the corner.
+
+## Preset timed by RC delays
+The first preset took its two phases from RC delays on `bias_on` and `wide` in the offset block. A reading
+of that plan by a reviewer who had no part in it showed that an RC node only partly discharged by a short
+gap (a `restart` 200 ns after `wide` fell, or `en` low for 100 ns to 0.6 us) gives a pull-down phase with
+no diode phase, which leaves `vc` near vss and the output saturated for about 0.5 ms. It also showed that
+a window counted from `en` could end before the reference started after a slow supply ramp, so no preset
+ran at all. The phases now come from the sequencer's counter (`pull` for 5 cycles, `diode` for 8), which
+restart from zero at every entry, and the sequencer is held in reset until the bias block's `bias_on`
+is high.
+
+## Charge of the gear switch
+Once the gear switch's PMOS side became an lvt T-switch of 12/0.35 um devices, the step at the gear
+change grew from under 1 mV to 7.7 mV at tt and 15.5 mV at ff_hot, and the wake at ff_hot reached 3.4 us.
+The channel charge of the PMOS next to `vc`, about 20 fC, moves `vc` by 0.3 mV, which the V-to-I and the
+TIA turn into 10 to 15 mV at the output. The middle node's pull-down also conducted while the PMOS was
+still on. The PMOS devices are now 4/0.35 um and the pull-down is a weak device driven from a delayed copy
+of `wide`, which brings the step back to 2.2 mV at ff_hot with the phase margin unchanged.
+
+## Wide gear phase margin at fs -40 C
+The crossed corners showed 48.5 degrees in the wide gear at fs 1.62 V -40 C against the 60 degree limit.
+There the NMOS of the gear switch and its hvt PMOS both conduct weakly with `vc` 0.6 V below vdd, and the
+switch resistance with the capacitance of `wout` made a pole near 10 MHz. A shorter wide mirror
+(22/1.5 um) gave 53 degrees. The PMOS side is now an lvt T-switch whose middle node is pulled to vss in
+the narrow gear, so it conducts at slow PMOS corners and leaks nothing onto `vc` at fast hot ones. The
+margin is 71.8 degrees there and 65 degrees or more at every corner.
+
+## Bandwidth at fs 1.62 V 85 C with the core extracted
+With the extracted core the bandwidth at fs 1.62 V 85 C was 595 MHz against 600 MHz. The equaliser's
+source capacitor grew from 1 to 1.15 pF, which moves its zero from about 640 to 550 MHz. The bandwidth
+there is 626 MHz and at ff_hot 695 MHz, and the peaking at ss_cold rises to 1.2 dB. A 1.25 pF capacitor
+gave 655 MHz but 1.5 dB of peaking at ss_cold, so it was not kept.
+
+## Time reversal in the co-simulation
+The link bench at sf 1.62 V -40 C stopped with "time reversal in Icarus Shim VPI": ngspice rejected a
+time step 1.2 ps after the co-simulated sequencer had already advanced to it. A 20 ps maximum time step
+did not help. The sequencer's d_cosim model now has a 50 ps output delay instead of 10 ps, and the run
+completes with 0 bit errors.
+
+## Preset point too far from the dark operating point at ss_hot
+With four bias units as the preset load, `vc` started about 0.18 V below its dark operating point at
+ss_hot, and the wide gear at 12.5 uA needed most of its window to slew back. Over mismatch in the dark one
+seed left -16.6 mV when `wide` fell and woke at 2.26 us. The load is now three bias units, between the
+dark and the full-light currents, and the worst wake over 150 mismatch runs is 1.25 us.
 
 ## Narrow gear drift after a restart
 After a supply ramp with `en` high and a `restart`, the output drifted 26 mV out of the band within 2 us
@@ -121,9 +166,9 @@ to 42 to 53 degrees of phase margin and the narrow crossover reached 245 kHz at 
 the wide OTA was first run at 31 uA with 15 kOhm degeneration. That gave 66 degrees or more, but over
 mismatch the wide OTA's offset had a sigma of 5.4 mV, mostly from its 80/2 um mirror referred through the
 low transconductance, and 3 of 150 mismatch wakes took 2.3 to 2.6 us. The wide OTA now runs at 12.5 uA
-with a 30/2 um mirror and 5 kOhm degeneration, and the sink mirror-gate filter moved from 14 to 5 kOhm,
-which puts its pole near 60 MHz. Its offset sigma is 2.0 to 2.2 mV and the phase margin 67 degrees or
-more at the five corners. A lvt narrow pair was also tried to widen the loop's range at slow cold
+with a 22/1.5 um mirror and 5 kOhm degeneration, and the sink mirror-gate filter moved from 14 to 5 kOhm,
+which puts its pole near 60 MHz. Its offset sigma is 2.6 to 3.0 mV over mismatch and the phase margin
+69.8 degrees or more at the five corners. A lvt narrow pair was also tried to widen the loop's range at slow cold
 corners. It moves the tail node up, not down, and raised the offset sigma to 2.8 mV, so it was dropped.
 
 ## Bias stays off when the supply ramps with en high
