@@ -4,17 +4,24 @@ BUILD := build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables stimulus logic layout layout-png test signoff check link sinkrange crossed clean
+.PHONY: all deps tables stimulus logic layout layout-png test signoff check link sinkrange crossed clean
 
-all: tables stimulus logic layout
+all: deps tables stimulus logic layout
+
+# python packages the project imports
+deps: $(BUILD)/.deps
+$(BUILD)/.deps: requirements.txt
+	mkdir -p $(BUILD)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 tables: $(BUILD)/gmid/.done
-$(BUILD)/gmid/.done: gralux/gmid.py
+$(BUILD)/gmid/.done: gralux/gmid.py $(BUILD)/.deps
 	$(PYTHON) -m gralux.gmid build $(BUILD)/gmid
 	touch $@
 
 stimulus: $(BUILD)/stim/link_prbs7.inc
-$(BUILD)/stim/link_prbs7.inc: gralux/stimulus.py
+$(BUILD)/stim/link_prbs7.inc: gralux/stimulus.py $(BUILD)/.deps
 	$(PYTHON) -m gralux.stimulus $@ --bits 2400 --low 5 --high 25 --start 20e-9
 
 logic: $(BUILD)/gralux_wake

@@ -69,7 +69,7 @@ The project needs these on the machine:
 | Icarus Verilog 13 (`iverilog`, `vvp`) | the wake sequencer, in its own benches and inside ngspice |
 | SKY130 PDK (`sky130A`) under `$PDK_ROOT` | device models, Magic's device generators and the sky130_fd_sc_hd buffer |
 | Magic, netgen and KLayout | drawing the core (`make layout`), and the DRC, LVS and extraction that `signoff` runs |
-| Python 3.11 with NumPy and pytest | gm/ID tables, stimulus, eye and wake measurement, tests |
+| Python 3.11 with pip, NumPy and pytest | gm/ID tables, stimulus, eye and wake measurement, tests |
 
 ## Running
 
@@ -83,8 +83,13 @@ the pending list:
 
     make check
 
-`.ci/run` installs what it needs and runs `make check`. One run in a clean clone took 203 s of wall time
-and 18 minutes of CPU time on an 8-core machine, of which `signoff run` took 181 s.
+The first `make` installs the Python packages in `requirements.txt` (NumPy and pytest) with pip.
+`.ci/run` checks for the tools that come with the machine and runs `make check`. One run in a clean clone
+took CI_WALL s of wall time on an 8-core machine, of which `signoff run signoff/gralux.toml` took CI_SPEC s
+(the planted faults 69 s of it) and the drawn core's configuration 12 s.
+
+`make layout` draws the core into `build/gds/gralux_core.gds`, and `make layout-png` redraws
+`doc/gralux_core_layout.png` from it with KLayout's Python module (`$PYTHON_EXE`).
 
 Device sizes come from gm/ID tables that `make tables` builds in `build/gmid` from DC sweeps of the kit's
 nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at several lengths. `python3 -m gralux.gmid size
