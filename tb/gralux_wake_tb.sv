@@ -234,53 +234,35 @@ module gralux_wake_tb;
         if (diode !== 1'b0) fail($sformatf("%s: diode is %b in reset", label, diode));
     endtask
 
-    task automatic wake_from_enable(input real phase, input bit report);
-        int  edges;
-        int  start_edge;
-        real start_time;
-        en = 1'b0;
+    // one release of the reset, by en or by bias_ok
+    task automatic wake_from_release(input bit by_bias, input real phase, input bit report);
+        int    edges;
+        int    start_edge;
+        real   start_time;
+        string label;
+        label = by_bias ? "bias_ok" : "en";
+        if (by_bias) bias_ok = 1'b0;
+        else         en = 1'b0;
         #0.01;
-        check_reset_state("en low");
+        check_reset_state($sformatf("%s low", label));
         repeat (4) @(posedge clk);
-        check_reset_state("en low");
+        check_reset_state($sformatf("%s low", label));
         #(phase);
         clear_times();
-        en = 1'b1;
+        if (by_bias) bias_ok = 1'b1;
+        else         en = 1'b1;
         start_time = $realtime;
         start_edge = edge_count;
         start_record(start_edge, 1);
         wait_wide_fall(start_edge, edges);
-        check_fall($sformatf("en rise at phase %0.1f ns", phase), edges, ENABLE_EDGES);
-        check_preset($sformatf("en rise at phase %0.1f ns", phase), ENABLE_PULL_EDGE);
-        check_settling($sformatf("en rise at phase %0.1f ns", phase), start_time);
+        label = $sformatf("%s rise at phase %0.1f ns", label, phase);
+        check_fall(label, edges, ENABLE_EDGES);
+        check_preset(label, ENABLE_PULL_EDGE);
+        check_settling(label, start_time);
         if (report)
-            $display("en rise at phase %0.1f ns: pull on edges %0d to %0d, diode %0d to %0d, wide fell on edge %0d, %0.1f ns later, modelled offset %0.3f mV",
-                     phase, pull_first, pull_last, diode_first, diode_last, edges,
+            $display("%s: pull on edges %0d to %0d, diode %0d to %0d, wide fell on edge %0d, %0.1f ns later, modelled offset %0.3f mV",
+                     label, pull_first, pull_last, diode_first, diode_last, edges,
                      wide_fall_time - start_time, 1.0e3 * model_offset(wide_fall_time - start_time));
-    endtask
-
-    task automatic wake_from_bias(input real phase, input bit report);
-        int  edges;
-        int  start_edge;
-        real start_time;
-        bias_ok = 1'b0;
-        #0.01;
-        check_reset_state("bias_ok low");
-        repeat (4) @(posedge clk);
-        check_reset_state("bias_ok low");
-        #(phase);
-        clear_times();
-        bias_ok = 1'b1;
-        start_time = $realtime;
-        start_edge = edge_count;
-        start_record(start_edge, 1);
-        wait_wide_fall(start_edge, edges);
-        check_fall($sformatf("bias_ok rise at phase %0.1f ns", phase), edges, ENABLE_EDGES);
-        check_preset($sformatf("bias_ok rise at phase %0.1f ns", phase), ENABLE_PULL_EDGE);
-        check_settling($sformatf("bias_ok rise at phase %0.1f ns", phase), start_time);
-        if (report)
-            $display("bias_ok rise at phase %0.1f ns: pull on edges %0d to %0d, diode %0d to %0d, wide fell on edge %0d",
-                     phase, pull_first, pull_last, diode_first, diode_last, edges);
     endtask
 
     task automatic restart_pulse(input real phase, input real width, input bit report);
@@ -441,7 +423,7 @@ module gralux_wake_tb;
 
         // wake from en at several phases
         for (int index = 0; index < PHASES; index++)
-            wake_from_enable(phase_at(index), 1'b1);
+            wake_from_release(1'b0, phase_at(index), 1'b1);
 
         // bias_ok low holds the block in reset with rst_n and en high
         repeat (10) @(posedge clk);
@@ -457,7 +439,7 @@ module gralux_wake_tb;
 
         // wake from bias_ok at several phases
         for (int index = 0; index < PHASES; index++)
-            wake_from_bias(phase_at(index), 1'b1);
+            wake_from_release(1'b1, phase_at(index), 1'b1);
 
         // bias_ok falls in the preset, later in the wide gear and before a restart is taken
         bias_drop("bias_ok fell in the pull phase", ENABLE_PULL_EDGE + 1, 1'b0);
@@ -475,7 +457,7 @@ module gralux_wake_tb;
         en = 1'b0;
         #0.01;
         check_reset_state("en fell in the wide gear");
-        wake_from_enable(6.0, 1'b0);
+        wake_from_release(1'b0, 6.0, 1'b0);
 
         // rst_n falls in the narrow gear
         repeat (10) @(posedge clk);
@@ -589,7 +571,7 @@ module gralux_wake_tb;
         restart = 1'b0;
         check_reset_state("restart with en low");
         repeat (3) @(posedge clk);
-        wake_from_enable(15.0, 1'b0);
+        wake_from_release(1'b0, 15.0, 1'b0);
 
         // restart ignored with bias_ok low
         repeat (10) @(posedge clk);
