@@ -85,8 +85,8 @@ the pending list:
 
 The first `make` installs the Python packages in `requirements.txt` (NumPy and pytest) with pip.
 `.ci/run` checks for the tools that come with the machine and runs `make check`. One run in a clean clone
-took CI_WALL s of wall time on an 8-core machine, of which `signoff run signoff/gralux.toml` took CI_SPEC s
-(the planted faults 69 s of it) and the drawn core's configuration 12 s.
+took 546 s of wall time on an 8-core machine, of which `signoff run signoff/gralux.toml` took about 530 s
+(the rows 476 s, the planted faults 55 s) and the drawn core's configuration 12 s.
 
 `make layout` draws the core into `build/gds/gralux_core.gds`, and `make layout-png` redraws
 `doc/gralux_core_layout.png` from it with KLayout's Python module (`$PYTHON_EXE`).
