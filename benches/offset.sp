@@ -1,4 +1,4 @@
-gralux offset: output offset at the operating point, narrow gear, 50 uA of DC light
+gralux offset: output offset at the operating point, narrow gear, at 50 uA, in the dark and at 100 uA of DC light
 .include $ROOT/spice/gralux_afe.spice
 .include $ROOT/benches/photodiode.inc
 
@@ -22,5 +22,17 @@ op
 let offset_mv = 1000 * (v(outp) - v(outn))
 echo "offset_mv = $&offset_mv"
 echo "vc_v = $&v(vc)"
+
+* light range ends, same sample
+alter vlight dc = 0
+op
+let offset_dark_mv = 1000 * (v(outp) - v(outn))
+echo "offset_dark_mv = $&offset_dark_mv"
+echo "vc_dark_v = $&v(vc)"
+alter vlight dc = 100
+op
+let offset_full_mv = 1000 * (v(outp) - v(outn))
+echo "offset_full_mv = $&offset_full_mv"
+echo "vc_full_v = $&v(vc)"
 .endc
 .end
