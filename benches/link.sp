@@ -28,7 +28,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn)
-tran 20p 2.3u 1.95u
+tran 20p 2.3u 1.95u 100p
 let outp = v(outp)
 let outn = v(outn)
 wrdata link.dat outp outn

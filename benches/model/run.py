@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Model bench: simulates the chain's AC, noise and PRBS7 link at one corner, then runs the link model."""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -10,6 +8,7 @@ ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
 from gralux import model  # noqa: E402
+from gralux.decks import DeckError, Session  # noqa: E402
 from gralux.measure import MeasureError, eye as measure_eye, read_wrdata  # noqa: E402
 
 LIGHTS = (15, 50, 100)
@@ -18,19 +17,11 @@ NOISE_BAND = 2e9
 LINK_START = 2.0e-6
 LINK_BITS = 254
 
-DECKS = {
-    "chain_ac": ROOT / "benches" / "model" / "chain_ac.sp",
-    "chain_noise": ROOT / "benches" / "model" / "chain_noise.sp",
-    "link": ROOT / "benches" / "link.sp",
-}
-
-# the same session settings as the row benches, so the link eye is the eye row's
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
+DECKS = (
+    ROOT / "benches" / "model" / "chain_ac.sp",
+    ROOT / "benches" / "model" / "chain_noise.sp",
+    ROOT / "benches" / "link.sp",
+)
 
 
 def fail(message):
@@ -38,60 +29,14 @@ def fail(message):
     sys.exit(1)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        fail(f"{name} is not set")
-    return value
-
-
-def expand(text):
-    """Project files included by a deck are inlined, with $ROOT made the project's root in them too."""
-    lines = []
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
-            included = ROOT / words[1][len("$ROOT/"):]
-            if not included.is_file():
-                fail(f"no file {included}")
-            lines += expand(included.read_text())
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return lines
-
-
-def write_deck(source, folder, header, netlist):
-    lines = expand(source.read_text())
-    body = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
-    path = folder / source.name
-    path.write_text("\n".join(body) + "\n")
-    return path
-
-
-def simulate(name, folder, header, netlist):
-    deck = write_deck(DECKS[name], folder, header, netlist)
-    log = folder / f"{name}.log"
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck)], cwd=folder,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace") if log.is_file() else ""
-    if result.returncode != 0:
-        fail(f"ngspice exited with {result.returncode} on {deck.name}, see {log}")
-    for line in text.splitlines():
-        lowered = line.lower()
-        if ("error" in lowered or "fatal" in lowered or "simulation interrupted" in lowered
-                or "mismatched xspice" in lowered):
-            fail(f"{deck.name}: {line.strip()}")
-
-
 def main():
-    folder = Path(environment("SIGNOFF_DIR"))
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-
-    for name in DECKS:
-        simulate(name, folder, header, netlist)
+    try:
+        session = Session()
+        for deck in DECKS:
+            session.simulate(deck)
+    except DeckError as problem:
+        fail(str(problem))
+    folder = session.folder
 
     try:
         chains = [model.Transimpedance.from_file(folder / f"zt_{light}.dat") for light in LIGHTS]
