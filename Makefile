@@ -80,13 +80,17 @@ sinkrange: all
 	mkdir -p $(BUILD)/sweeps
 	set -e; for corner in $(CORNERS); do signoff sim signoff/gralux.toml sinkrange --schematic --corner $$corner | head -n 1; done | tee $(BUILD)/sweeps/sinkrange.txt
 
-# recorded run, no gate: the short benches once at the crossed corners, without mismatch
+# recorded run, no gate: the short benches once at the crossed corners, then the offset over 30 seeds and
+# the wake over 10 seeds at 0, 50 and 100 uA at the process corners that skew the offset loop's window
 CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ff_low_hot,ss_high_cold,tt_rc_low,tt_rc_high
 CROSSED_BENCHES := ac noise offset lowcut stability startup startup_ramp power wake wake_ramp supply
+SKEWED := sf_cold,sf_hot,fs_cold,fs_hot
 crossed: all
 	mkdir -p $(BUILD)/crossed
 	signoff sim signoff/crossed/corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 > $(BUILD)/crossed/crossed.txt; \
-	    status=$$?; cat $(BUILD)/crossed/crossed.txt; exit $$status
+	    status=$$?; cat $(BUILD)/crossed/crossed.txt; \
+	    signoff sim signoff/crossed/corners.toml offset wake --corner $(SKEWED) --out $(BUILD)/signoff/crossed.mismatch \
+	    > $(BUILD)/crossed/mismatch.txt || status=1; cat $(BUILD)/crossed/mismatch.txt; exit $$status
 
 # recorded run, no gate: light after ready, without and with a restart, at tt and the slow narrow-gear corner
 LATE_RUNS := $(BUILD)/signoff/late_light.sim.late_light/spec/late_light

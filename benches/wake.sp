@@ -29,7 +29,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xrx.wide)
-tran 1n 4u 0 1n
+tran 1n 4u 0 5n
 let outp = v(outp)
 let outn = v(outn)
 let wide = v(xrx.wide)

@@ -26,7 +26,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(xrx.wide)
-tran 1n 16u 11u 1n
+tran 1n 16u 11u 5n
 let outp = v(outp)
 let outn = v(outn)
 let wide = v(xrx.wide)
