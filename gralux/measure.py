@@ -134,6 +134,39 @@ def late_light(time, offset, light, until, band=10e-3, restart=None, after=()):
     return figures
 
 
+def power_on(time, supply, qualifier, pull, floor=0.2):
+    """Figures of a supply ramp: the qualifier's release and the pull pulses around it.
+
+    A signal is high above half the supply at that instant. Below `floor` volts of supply no gate
+    switches, so no edge is counted there. The release is the qualifier's last rise.
+    """
+    time = np.asarray(time, dtype=float)
+    supply = np.asarray(supply, dtype=float)
+    live = supply > floor
+
+    def rises(signal):
+        high = (np.asarray(signal, dtype=float) > supply / 2) & live
+        return np.nonzero(~high[:-1] & high[1:])[0] + 1
+
+    released = rises(qualifier)
+    if released.size == 0:
+        raise MeasureError("the qualifier never rises")
+    release = released[-1]
+    pulls = rises(pull)
+    after = pulls[pulls >= release]
+    figures = {
+        "qualifier_rises": int(released.size),
+        "release_v": float(supply[release]),
+        "pull_before": int(np.count_nonzero(pulls < release)),
+        "pull_v": None,
+        "pull_delay": None,
+    }
+    if after.size:
+        figures["pull_v"] = float(supply[after[0]])
+        figures["pull_delay"] = float(time[after[0]] - time[release])
+    return figures
+
+
 def window_mean(time, values, start, stop):
     _check_span(time, start, stop)
     inside = (time >= start) & (time <= stop)
@@ -174,6 +207,20 @@ def _print_late(time, differential, columns, args):
         print(f"settle_after_restart_us = {figures['settle_from_restart'] * 1e6:.4f}")
 
 
+def _print_power_on(time, columns, args):
+    missing = [name for name in ("supply", "qualifier", "pull") if name not in columns]
+    if missing:
+        raise MeasureError(f"columns {', '.join(missing)} are needed")
+    figures = power_on(time, columns["supply"], columns["qualifier"], columns["pull"], args.floor)
+    print(f"qualifier_rises = {figures['qualifier_rises']}")
+    print(f"release_v = {figures['release_v']:.4f}")
+    print(f"pull_before = {figures['pull_before']}")
+    if figures["pull_v"] is None:
+        raise MeasureError("no pull pulse after the release")
+    print(f"pull_v = {figures['pull_v']:.4f}")
+    print(f"pull_delay_ns = {figures['pull_delay'] * 1e9:.2f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", help="folder of the waveform file (default: $SIGNOFF_DIR)")
@@ -194,11 +241,17 @@ def main(argv=None):
     late.add_argument("--until", type=float, required=True)
     late.add_argument("--band", type=float, default=10e-3)
     late.add_argument("--after", type=float, nargs="*", default=[])
+    power = sub.add_parser("poweron")
+    power.add_argument("file")
+    power.add_argument("--floor", type=float, default=0.2)
     args = parser.parse_args(argv)
 
     try:
         columns = _waveform(args)
         time = columns["time"]
+        if args.command == "poweron":
+            _print_power_on(time, columns, args)
+            return 0
         if "outp" not in columns or "outn" not in columns:
             raise MeasureError("columns outp and outn are needed")
         differential = columns["outp"] - columns["outn"]

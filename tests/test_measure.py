@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from gralux.measure import (MeasureError, eye, falling_edge, gear_step, late_light, main, read_wrdata,
-                            rising_edge, wake_time)
+from gralux.measure import (MeasureError, eye, falling_edge, gear_step, late_light, main, power_on,
+                            read_wrdata, rising_edge, wake_time)
 from gralux.stimulus import prbs7
 
 PERIOD = 1e-9
@@ -203,3 +203,53 @@ def test_late_command_finds_the_restart_and_fails_on_a_bad_file(tmp_path, capsys
             assert settle == pytest.approx(2 * np.log(0.7 / 0.01), rel=0.02)
     write(tmp_path / "bad.dat", "time outp outn\n0 1 1\n1e-9 1 nan\n2e-9 1 1\n")
     assert main(["--dir", str(tmp_path), "late", "bad.dat", "--light", "0", "--until", "2e-9"]) == 1
+
+
+def ramp_record(release=8e-6, pulls=(8.06e-6,), early=None, final=1.8):
+    """Supply ramp to `final` in 10 us, a qualifier that rises at `release` and 100 ns pull pulses."""
+    time = np.arange(0, 12e-6, 1e-9)
+    supply = final * np.clip(time / 10e-6, 0, 1)
+    qualifier = np.where(time >= release, supply, 0.0)
+    if early is not None:
+        qualifier = np.where((time >= early[0]) & (time < early[1]), supply, qualifier)
+    pull = np.zeros_like(time)
+    for start in pulls:
+        pull = np.where((time >= start) & (time < start + 100e-9), supply, pull)
+    return time, supply, qualifier, pull
+
+
+def test_power_on_reads_the_release_and_the_first_pull():
+    figures = power_on(*ramp_record())
+    assert figures["qualifier_rises"] == 1
+    assert figures["release_v"] == pytest.approx(1.44, abs=1e-3)
+    assert figures["pull_before"] == 0
+    assert figures["pull_v"] == pytest.approx(1.4508, abs=1e-3)
+    assert figures["pull_delay"] == pytest.approx(60e-9, abs=2e-9)
+
+
+def test_power_on_counts_pulls_before_the_last_release():
+    time, supply, qualifier, pull = ramp_record(pulls=(5.1e-6, 5.4e-6, 8.06e-6), early=(5e-6, 5.6e-6))
+    figures = power_on(time, supply, qualifier, pull)
+    assert figures["qualifier_rises"] == 2
+    assert figures["pull_before"] == 2
+    assert figures["release_v"] == pytest.approx(1.44, abs=1e-3)
+
+
+def test_power_on_ignores_the_bottom_of_the_ramp_and_fails_without_a_release():
+    time, supply, qualifier, pull = ramp_record(pulls=(0.5e-6, 8.06e-6))
+    assert power_on(time, supply, qualifier, pull)["pull_before"] == 0
+    with pytest.raises(MeasureError):
+        power_on(time, supply, np.zeros_like(time), pull)
+
+
+def test_poweron_command_prints_figures_and_fails_without_a_pull(tmp_path, capsys):
+    time, supply, qualifier, pull = ramp_record()
+    rows = "\n".join(f"{t:.6e} {v:.6e} {q:.6e} {p:.6e}" for t, v, q, p in zip(time, supply, qualifier, pull))
+    write(tmp_path / "gates.dat", "time supply qualifier pull\n" + rows + "\n")
+    assert main(["--dir", str(tmp_path), "poweron", "gates.dat"]) == 0
+    printed = capsys.readouterr().out
+    assert "pull_before = 0" in printed
+    assert float(printed.split("release_v = ")[1].split()[0]) == pytest.approx(1.44, abs=1e-3)
+    rows = "\n".join(f"{t:.6e} {v:.6e} {q:.6e} 0" for t, v, q in zip(time, supply, qualifier))
+    write(tmp_path / "quiet.dat", "time supply qualifier pull\n" + rows + "\n")
+    assert main(["--dir", str(tmp_path), "poweron", "quiet.dat"]) == 1

@@ -1,0 +1,47 @@
+gralux poweron: supply ramp with en and rst_n tied high and 50 uA of DC light from the start, no restart
+.include $ROOT/spice/gralux_afe.spice
+.include $ROOT/spice/gralux_wake_io.spice
+.include $ROOT/spice/gralux_rx.spice
+.include $ROOT/benches/photodiode.inc
+
+vdd vdd 0 pwl(0 0 10u {vdd})
+vpd vpd 0 pwl(0 0 10u {vdd})
+vlight light 0 50
+
+* controls through 50 ohm, en and rst_n follow the supply
+ren vdd en 50
+rrst vdd rst_n 50
+vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rclk clk_s clk 50
+rrestart restart 0 50
+
+xpd pd vpd light photodiode
+xrx vdd 0 pd en clk rst_n restart outp outn ready gralux_rx
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+* supply at the release
+* The record starts near the end of the ramp, so the supply is held on a capacitor at the first rise of
+* pull rather than read back from the waveform.
+bseen 0 seen i = 1u * (1 + tanh(min(v(xrx.pull) - v(vdd) / 2, v(xrx.pull) - 0.4) / 0.02)) * (1 - tanh((v(seen) - 1) / 0.05)) / 4
+cseen seen 0 0.1p
+shold vdd held 0 seen track
+.model track sw(vt=-0.5 vh=0.05 ron=100 roff=1e15)
+chold held 0 1p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(outp) v(outn) v(held) v(seen)
+tran 1n 14.2u 9.5u 1n
+let outp = v(outp)
+let outn = v(outn)
+wrdata poweron.dat outp outn
+let release_v = v(held)[length(v(held)) - 1]
+if v(seen)[length(v(seen)) - 1] < 0.5
+  let release_v = 0
+end
+echo "release_v = $&release_v"
+.endc
+.end
