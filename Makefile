@@ -82,7 +82,7 @@ sinkrange: all
 
 # recorded run, no gate: the short benches once at the crossed corners, without mismatch
 CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ff_low_hot,ss_high_cold,tt_rc_low,tt_rc_high
-CROSSED_BENCHES := ac noise offset lowcut stability startup startup_ramp power wake wake_ramp supply
+CROSSED_BENCHES := ac noise offset lowcut stability startup startup_ramp power wake wake_ramp poweron supply
 crossed: all
 	mkdir -p $(BUILD)/crossed
 	signoff sim signoff/crossed/corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 > $(BUILD)/crossed/crossed.txt; \

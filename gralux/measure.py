@@ -134,8 +134,8 @@ def late_light(time, offset, light, until, band=10e-3, restart=None, after=()):
     return figures
 
 
-def power_on(time, supply, qualifier, pull, floor=0.2):
-    """Figures of a supply ramp: the qualifier's release and the pull pulses around it.
+def power_on(time, supply, qualifier, pull, clock=None, floor=0.2):
+    """Figures of a supply ramp: the qualifier's release and the pull pulses and clock edges around it.
 
     A signal is high above half the supply at that instant. Below `floor` volts of supply no gate
     switches, so no edge is counted there. The release is the qualifier's last rise.
@@ -160,6 +160,7 @@ def power_on(time, supply, qualifier, pull, floor=0.2):
         "pull_before": int(np.count_nonzero(pulls < release)),
         "pull_v": None,
         "pull_delay": None,
+        "reset_clocks": None if clock is None else int(np.count_nonzero(rises(clock) < release)),
     }
     if after.size:
         figures["pull_v"] = float(supply[after[0]])
@@ -211,8 +212,11 @@ def _print_power_on(time, columns, args):
     missing = [name for name in ("supply", "qualifier", "pull") if name not in columns]
     if missing:
         raise MeasureError(f"columns {', '.join(missing)} are needed")
-    figures = power_on(time, columns["supply"], columns["qualifier"], columns["pull"], args.floor)
+    figures = power_on(time, columns["supply"], columns["qualifier"], columns["pull"], columns.get("clock"),
+                       args.floor)
     print(f"qualifier_rises = {figures['qualifier_rises']}")
+    if figures["reset_clocks"] is not None:
+        print(f"reset_clocks = {figures['reset_clocks']}")
     print(f"release_v = {figures['release_v']:.4f}")
     print(f"pull_before = {figures['pull_before']}")
     if figures["pull_v"] is None:

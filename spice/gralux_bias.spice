@@ -20,23 +20,20 @@ XMN9 pgate kick kick_foot vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.121
 XMN10 kick_foot en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks the kick path while en is low
 
 * supply qualifier
-* bias_on rises only once the reference runs and the supply is above about 2.05 times the reference's own
-* gate voltage (1.38 to 1.57 V over the corners). The sequencer is held in reset until then, because a
+* bias_on rises only once the reference runs and the supply is above 1.9 times vbn, the bias units' own
+* gate voltage (1.40 to 1.57 V over the corners). The sequencer is held in reset until then, because a
 * window that starts early in a supply ramp leaves the offset loop off its operating point.
-XMP21 ngate_copy pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of xmp2, 10 ua
-XMN20 ngate_copy ngate_copy vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half of xmn1, so ngate_copy sits at ngate and the comparator gates stay off ngate, which would slow the start-up
-XMN21 ngate_copy enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down, as xmn5
 XMP13 divider_top enb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ divider switch, open in power-down so the tap rests at vss, long for low leakage
-XR5 divider_top divider_upper vss sky130_fd_pr__res_high_po w=0.69 l=30 $ shorted once the supply is good, 50 to 65 mV of hysteresis
-XR3 divider_upper tap vss sky130_fd_pr__res_high_po w=0.69 l=300 $ with xr5 and xr4, tap is vdd / 2.05 while the supply is low, about 5 ua
+XR5 divider_top divider_upper vss sky130_fd_pr__res_high_po w=0.69 l=30 $ shorted once the supply is good, 55 to 70 mV of hysteresis
+XR3 divider_upper tap vss sky130_fd_pr__res_high_po w=0.69 l=259 $ with xr5 and xr4, tap is vdd / 1.9 while the supply is low, about 5 ua
 XR4 tap vss vss sky130_fd_pr__res_high_po w=0.69 l=320 $ lower leg, same width as xr3 so the ratio holds over corners
 XMP14 divider_upper supply_low divider_top vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hysteresis switch across xr5
-XMN13 compare_diode tap compare_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ compares tap with ngate_copy, lvt so the tail keeps some drain voltage
-XMN14 supply_good ngate_copy compare_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn13
-XMN15 compare_tail ngate_copy vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn20, so the pair has no tail while the reference is off
-XMP15 compare_diode compare_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, lvt for headroom at sf_cold near 1.4 V
+XMN13 compare_diode tap compare_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ compares tap with vbn, lvt so the tail keeps some drain voltage
+XMN14 supply_good vbn compare_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn13
+XMN15 compare_tail vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a bias unit, so the pair has no tail while the reference is off
+XMP15 compare_diode compare_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, lvt for headroom at sf_cold near 1.45 V
 XMP16 supply_good compare_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmp15
-XMN16 reference_off ngate_copy vss vss sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn20, pulls reference_off low once the reference runs
+XMN16 reference_off vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a bias unit, pulls reference_off low once the reference runs
 XR6 vdd reference_off vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kohm, still pulls up at a few tenths of a volt of supply where a long pmos does not
 XMN17 supply_good reference_off vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds supply_good low while the reference is off, when the pair has no tail
 XMP17 supply_low supply_good vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
@@ -74,7 +71,6 @@ Cw5 enb vss 8f $ to block edge
 Cw6 kick vss 2f $ short local net
 Cw7 tap vss 5f $ divider to the pair
 Cw8 supply_good vss 2f $ short local net
-Cw11 ngate_copy vss 2f $ short local net
 Cw9 reference_off vss 2f $ short local net
 Cw10 bias_on vss 10f $ to block edge
 

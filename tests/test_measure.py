@@ -225,6 +225,13 @@ def test_power_on_reads_the_release_and_the_first_pull():
     assert figures["pull_before"] == 0
     assert figures["pull_v"] == pytest.approx(1.4508, abs=1e-3)
     assert figures["pull_delay"] == pytest.approx(60e-9, abs=2e-9)
+    assert figures["reset_clocks"] is None
+
+
+def test_power_on_counts_clock_edges_in_reset():
+    time, supply, qualifier, pull = ramp_record()
+    clock = np.where((time > 7.5e-6) & (np.sin(2 * np.pi * 50e6 * time) > 0), supply, 0.0)
+    assert power_on(time, supply, qualifier, pull, clock)["reset_clocks"] == 25
 
 
 def test_power_on_counts_pulls_before_the_last_release():

@@ -235,3 +235,57 @@ the gate to the kit's integrated clock gate (`sky130_fd_sc_hd__dlclkp_1`, throug
 `OPENROAD_CLKGATE`), which `clk` drives alone, and the tree is built after it. The kit cells' own SPICE
 has no junction areas and gave about half the current, so the bench simulates them from the kit's
 layouts. The power bench takes about 21 minutes a corner with the gates.
+
+## Sequencer released early in a supply ramp
+With `en` and `rst_n` tied to a supply that ramps 0 to 1.8 V in 10 us, 50 uA of light from the start and
+no `restart`, the `poweron` bench ended with the output at -700 mV at tt, 4.2 us after the ramp (`signoff
+sim`, the wake measurement stopped on the offset). `bias_on` was an inverter on the start-up node `kick`,
+which falls as soon as the reference draws a little current, so the sequencer left reset early in the ramp
+and ran its preset and wide window while the supply was still rising. Plain ngspice runs with an ideal
+release on the supply set the lowest usable threshold. Released at 1.3 V at tt, the output was still 13 mV
+off 2 us after the ramp. At 1.4 V the wake took 1.68 us and at 1.45 V 1.27 us, because the narrow gear
+carries what is left of the ramp once `wide` falls. `bias_on` is now also held low by a supply qualifier in
+the bias block (`spice/gralux_bias.spice`), which releases at 1.40 to 1.57 V over nine corners.
+
+## Qualifier high at low supply
+The first qualifier compared the divided supply against ngate with a single nfet_01v8 and a half copy of
+the reference's PMOS, and a pfet_01v8 of L = 15 um held the comparator high below the reference's start.
+In a slow ramp of the bias block alone at fs_cold, `bias_on` followed the supply from 0.50 to 1.0 V,
+because at -40 C every device on those nodes is below threshold there and their coupling to vdd set
+them. A differential pair with its tail from the reference then kept the comparator low at fs_cold, but at
+sf_cold the reference itself had not started at 1.0 V (ngate at 0.12 V, `kick` too weak to rise), and
+`bias_on` rose from 1.01 to 1.12 V. A `reference_off` node, pulled down by half a bias unit and up by a
+long PMOS, now holds the comparator low while the reference is off. At ff_hot that PMOS lost to the
+leakage of the half bias unit below 0.7 V, so its load is a 500 kOhm res_high_po. Below about 0.5 V at
+ff_hot and fs_hot the NOR that makes `bias_on` still followed the supply, because a minimum-width
+nfet_01v8 has a threshold of 0.84 V at fs_hot. Its NMOS devices are now 1 um wide and a 50 fF MIM
+capacitor holds `bias_on` low. Over the ramp `bias_on` now stays under a quarter of the supply below 1.3 V
+at nine corners.
+
+## Qualifier mirror starved at sf_cold
+To cut the leakage of the comparator's pfet_01v8_lvt mirror at hot corners, the mirror was first made of
+pfet_01v8. At sf_cold its diode dropped 1.25 V, so the pair's drain sat 0.15 V above vss near the threshold.
+The release moved about 50 mV above the ratio of the divider, and the hysteresis fell to 28 mV. The
+mirror is lvt again, and the resistor load on `reference_off` keeps its leakage off the comparator's output.
+
+## Start-up slowed by the qualifier
+With the comparator's pair input, tail and `reference_off` device on ngate, the `startup` bench took
+64.2 ns at tt and 68.9 ns at ss_cold against 61.9 and 66.2 ns before (plain ngspice runs with the
+extracted core), because their 12 um2 of gate added about 30% to ngate. A half copy of the reference's
+second branch, fed from pgate, still cost 1.9 ns at tt through its PMOS gate. The comparator now takes
+vbn, the bias units' own gate voltage, whose diode carries 100 uA and 1 pF of tail gates already, and the
+start-up is 62.2 ns at tt and 66.5 ns at ss_cold.
+
+## Divider leakage in power-down
+The divider's switch, first a pfet_01v8 of 2/0.15 um, leaked 90 nA into the divider at ff_hot with `en`
+low, which doubled the bias block's own powered-down current. At 4/0.5 um it leaks 6 nA more than the
+bias block did before the qualifier (51 against 45 nA at ff_hot).
+
+## Cost of the routed gates over a supply ramp
+The first `wake_gates` bench gated a 50 MHz pulse source with a window around the qualifier's release and
+took 333 CPU-seconds at ff_hot, because the source set a breakpoint at every edge while gated off and the
+time step stayed near 0.7 ns over the whole 10 us ramp (14,000 points at about 20 ms each). A clock
+written as a smooth function of time had no breakpoints, but ngspice stepped over its edges (16 points in
+0.5 us), so `pull` rose 210 ns after the release. The clock is now a ring of three behavioural inverters
+with RC delays, which is still while the window is shut and which the time step follows once it opens.
+The bench takes 50 to 60 CPU-seconds a corner.
