@@ -23,7 +23,8 @@ cloadn outn 0 50f
 * supply at the release
 * The record starts near the end of the ramp, so the supply is held on a capacitor at the first rise of
 * pull rather than read back from the waveform.
-bseen 0 seen i = 1u * (1 + tanh(min(v(xrx.pull) - v(vdd) / 2, v(xrx.pull) - 0.4) / 0.02)) * (1 - tanh((v(seen) - 1) / 0.05)) / 4
+bseen 0 seen i = 1u * (1 + tanh(min(v(xrx.pull) - v(vdd) / 2, v(xrx.pull) - 0.4) / 20m))
++ * (1 - tanh((v(seen) - 1) / 50m)) / 4
 cseen seen 0 0.1p
 shold vdd held 0 seen track
 .model track sw(vt=-0.5 vh=0.05 ron=100 roff=1e15)

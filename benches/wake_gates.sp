@@ -22,7 +22,7 @@ xloaddiode diode 0 0 vdd vdd diode_out sky130_fd_sc_hd__buf_2
 
 * clock window
 * The gates cost about 20 ms of CPU for each time step, so the clock runs only from 4% of supply below the
-* qualifier's threshold (tap within 4% of vbn, with the reference running, about fifteen cycles in reset)
+* qualifier's threshold (tap within 4% of vbn, with the reference running, 11 to 18 cycles in reset)
 * until pull first rises, and the ramp around it passes in large steps. Both flags are latched on small
 * capacitors. The clock is a three-stage ring of behavioural inverters at 50 MHz, because a pulse source
 * sets a breakpoint at every edge even while it is gated off.
