@@ -83,7 +83,7 @@ sinkrange: all
 # recorded run, no gate: the short benches once at the crossed corners, then the offset over 30 seeds and
 # the wake over 10 seeds at 0, 50 and 100 uA at the process corners that skew the offset loop's window
 CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ff_low_hot,ss_high_cold,tt_rc_low,tt_rc_high
-CROSSED_BENCHES := ac noise offset lowcut stability startup startup_ramp power wake wake_ramp supply
+CROSSED_BENCHES := ac noise offset lowcut stability startup startup_ramp power wake wake_ramp poweron supply
 SKEWED := sf_cold,sf_hot,fs_cold,fs_hot
 crossed: all
 	mkdir -p $(BUILD)/crossed
