@@ -35,7 +35,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(held) v(seen)
-tran 1n 14.2u 9.5u 1n
+tran 1n 14.2u 9.5u 5n
 let outp = v(outp)
 let outn = v(outn)
 wrdata poweron.dat outp outn
