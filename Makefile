@@ -4,7 +4,7 @@ BUILD := build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps tables stimulus logic flow gates layout layout-png test signoff check plots link sinkrange crossed late-light overload clean
+.PHONY: all deps tables stimulus logic flow gates layout layout-png test signoff check plots link sinkrange crossed late-light overload cpu-times clean
 
 all: deps tables stimulus logic flow gates layout
 
@@ -111,6 +111,19 @@ overload: all $(BUILD)/stim/overload_prbs7.inc
 	signoff sim signoff/recorded/overload.toml overload --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
 	    > $(BUILD)/overload/overload.txt; \
 	    status=$$?; cat $(BUILD)/overload/overload.txt; exit $$status
+
+# recorded run, no gate: each bench alone at its rows' corners and samples, timed, for the README
+TIMED_BENCHES := link ac noise wake offset lowcut power stability startup supply startup_ramp wake_ramp poweron wake_gates model logic flow
+cpu-times: all
+	mkdir -p $(BUILD)/cpu
+	rm -f $(BUILD)/cpu/times.txt
+	for bench in $(TIMED_BENCHES); do \
+	    /usr/bin/time -a -o $(BUILD)/cpu/times.txt -f "$$bench %e s wall, %U s user, %S s system, exit %x" \
+	        signoff sim signoff/gralux.toml $$bench --out $(BUILD)/cpu/$$bench > $(BUILD)/cpu/$$bench.txt 2>&1; \
+	done
+	/usr/bin/time -a -o $(BUILD)/cpu/times.txt -f "core_dc %e s wall, %U s user, %S s system, exit %x" \
+	    signoff sim signoff/gralux_core.toml core_dc --out $(BUILD)/cpu/core_dc > $(BUILD)/cpu/core_dc.txt 2>&1
+	cat $(BUILD)/cpu/times.txt
 
 clean:
 	rm -rf $(BUILD) spec
