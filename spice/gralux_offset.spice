@@ -18,22 +18,22 @@ xmnd1 nmir narrow_off ndrn1 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0
 xmnd2 vc narrow_off ndrn2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches xmnd1
 
 * wide ota
-* the pair is degenerated so that 60 pF gives a crossover near 6 mhz at tt with the real v-to-i slope
-xmwt wtail vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a bias unit, 12.5 uA at tt, small for a small wide mirror
+* the pair is degenerated so that 75 pF gives a crossover near 6 mhz at tt with the real v-to-i slope
+xmwt wtail vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a bias unit, 12.5 uA at tt, small for a small wide mirror and a small slew step on vc
 xmws wcom wided wtail vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, 5 mV drop
 xrw1 wcom ws1 vss sky130_fd_pr__res_high_po w=1.41 l=21 $ 5 kohm source degeneration
 xrw2 wcom ws2 vss sky130_fd_pr__res_high_po w=1.41 l=21 $ matches xrw1
 xmw1 wmir sensen ws1 vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ 96 um2 for pair offset
 xmw2 wout sensep ws2 vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ matches xmw1
-xmw3 wmir wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=22 L=1.5 nf=2 ad=6.38 as=6.38 pd=46.6 ps=46.6 $ about the current density of xmvi, so vc sits near this gate
-xmw4 wout wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=22 L=1.5 nf=2 ad=6.38 as=6.38 pd=46.6 ps=46.6 $ matches xmw3
+xmw3 wmir wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=44 L=1.5 nf=4 ad=12.76 as=12.76 pd=93.2 ps=93.2 $ twice the old width for the 800 um xmvi, the same current density, so vc sits near this gate and the wide gear settles within 2 mV of zero in the dark at fs 85 C
+xmw4 wout wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=44 L=1.5 nf=4 ad=12.76 as=12.76 pd=93.2 ps=93.2 $ matches xmw3
 
 * gear switch
 * the gate is larger than minimum because it carries the wide slew current. its pmos side is a t-switch, because
 * an lvt pmos is needed to conduct at slow pmos corners and a single one would leak onto vc at fast hot ones
-xmgn wout wide vc vss sky130_fd_pr__nfet_01v8_lvt W=12 L=0.35 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ lvt so the full slew current passes near mid-rail at ss_cold
+xmgn wout wide vc vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.35 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2 $ lvt so the full slew current passes near mid-rail at ss_cold, half the old width so its charge at turn-off moves the output under 4 mV at sf -40 C with the steeper v-to-i
 xmgp1 wout wideb gmid vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, conducts with vc 0.5 V below vdd at fs -40 C, small for its charge at turn-off
-xmgp2 gmid wideb vc vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmgp1
+xmgp2 gmid wideb vc vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the side on vc: 0.5 um leaks a fifteenth of 0.35 um onto vc at fs 85 C with vc 0.24 V below vdd, and 1 um keeps the gear step there near 1 mV
 xmgm gmid widebd vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ middle node to vss in the narrow gear, late and weak so it never pulls on vc through xmgp2
 xmi1n wideb wide vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 xmi1p wideb wide vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for balanced edges
@@ -44,19 +44,22 @@ xmi3n widebd wided vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 a
 xmi3p widebd wided vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 2x for balanced edges
 
 * integrator
-xci vc vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=12 $ 60 pF, large so the narrow ota can run fast mirrors at 100 kHz, bottom plate on the quiet supply
+* the series resistor puts a zero near 40 mhz into the wide gear, which keeps 74 deg of phase margin or more with
+* the steeper 800 um v-to-i. the narrow gear crosses over below 130 khz and does not see it.
+xrz vc vcz vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=2 $ two in parallel, 50 ohm at tt, 44 to 56 ohm over the corners
+xci vcz vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=15 $ 75 pF, large so the narrow ota can run fast mirrors at 100 kHz and, with the 800 um v-to-i gate, keeps the narrow cut-off at or under 106 kHz; bottom plate on the quiet supply
 
 * preset
 * the sequencer enters every wide window with pull for 5 clock cycles, then diode for 8. pull takes vc
-* to vss, then the v-to-i is diode-connected onto vc and loaded with three bias units, which pulls vc up in
-* tens of nanoseconds to near the v-to-i's 75 uA point at every corner, wherever power-down, a supply
+* to vss, then the v-to-i is diode-connected onto vc and loaded with two bias units, which pulls vc up in
+* tens of nanoseconds to near the v-to-i's 50 uA point at every corner, wherever power-down, a supply
 * ramp or the last burst left it. the sink mirror stays unfed and the narrow ota parked until both end.
 xmpr1p presetb pull pr_mid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nor of pull and diode, stacked pair at twice the width
 xmpr2p pr_mid diode vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nor
 xmpr1n presetb pull vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor
 xmpr2n presetb diode vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor
-xmdip diodeb diode vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-xmdin diodeb diode vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+xmdip diodeb diode vdd vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.487 as=0.487 pd=4.0 ps=4.0 $ four times minimum, drives the 64 um gate of xmsp in a few ns
+xmdin diodeb diode vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half the pmos width for balanced edges
 xmsip sinkoffb presetb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter, high while the sink mirror is unfed
 xmsin sinkoffb presetb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 xmno1p narrow_off en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nand of en and presetb, high while the narrow ota is parked
@@ -65,23 +68,27 @@ xmno1n narrow_off en no_mid vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.
 xmno2n no_mid presetb vss vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nand
 
 * pull-down
-xmpull1 vc pull pullmid vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ two in series, about 1 mA, 60 pF to vss in 0.1 us
-xmpull2 pullmid pull vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ the stack leaks a tenth of one device onto vc
+xmpull1 vc pull pullmid vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ two in series, about 1.2 mA, 75 pF and the v-to-i gate toward vss in 0.1 us
+xmpull2 pullmid pull vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ the stack leaks a tenth of one device onto vc
 
 * diode connection and load
-* out of the preset vidrn and vc both sit 0.8 to 1.6 V above vss, between the rails, so both switch
-* devices are reverse biased and leak nothing onto vc
-xmsn vc diode vidrn vss sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm with the pmos
-xmsp vc diodeb vidrn vdd sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ conducts with vc near vdd
+* out of the preset vidrn and vc both sit 0.8 to 1.6 V above vss, between the rails, so the nmos is reverse
+* biased and leaks nothing onto vc. the pmos gate is at vdd with vc as little as 0.24 V below it at fs 85 C, so it
+* is 1 um long: an lvt pmos of 0.35 um there leaks about 9 nA per 4 um of width onto vc, one of 1 um 0.04 nA.
+xmsn vc diode vidrn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2 $ carries the low-vc corners, 1.5 times the old width for the larger integrator
+xmsp vc diodeb vidrn vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=1 nf=8 ad=9.28 as=11.6 pd=73.2 ps=82.4 $ conducts with vc near vdd, about 0.5 kohm with vc 0.5 V below vdd at ss 85 C so the preset settles in the diode phase; 0.2 nA of leak at fs 85 C
 xmpl vidrn diode plsrc vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load switch
-xmplb plsrc vbn vss vss sky130_fd_pr__nfet_01v8 W=12 L=0.5 nf=3 ad=3.48 as=3.48 pd=25.7 ps=25.7 $ three bias units, 75 uA at tt, between the dark and the full-light currents
+xmplb plsrc vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ two bias units, 50 uA at tt, between the dark and the full-light currents and nearer the dark one, whose wake at hot corners slews the farthest
 
 * v-to-i and sink mirror
 * xmvi has the length and about the current density of the wide mirror, so vc settles near the mirror's
-* own gate voltage at every corner and the wide ota keeps its output device in saturation
-xmvi vidrn vci vdd vdd sky130_fd_pr__pfet_01v8_lvt W=400 L=2 nf=20 ad=58 as=58 pd=404 ps=404 $ 0.15 to 0.8 uA a square over the corners, dark to full light
-xmvs vdio enb visw vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ power switch
-xmvp visw sinkoffb vidrn vdd sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=10.6 ps=21.2 $ opens the sink mirror during the preset
+* own gate voltage at every corner and the wide ota keeps its output device in saturation. its density sets
+* where vc sits: at 400 um, vc fell to 0.75 V at sf 1.62 V -40 C with 100 uA of light, 55 mV above the
+* narrow pair's tail, and the narrow ota lost its gain. at 800 um and with wide drain switches vc sits 50 mV
+* higher there, and still 0.24 V below vdd in the dark at fs 1.62 V 85 C.
+xmvi vidrn vci vdd vdd sky130_fd_pr__pfet_01v8_lvt W=800 L=2 nf=40 ad=116 as=116 pd=808 ps=808 $ 0.08 to 0.4 uA a square over the corners, dark to full light, half the density of 400 um
+xmvs vdio enb visw vdd sky130_fd_pr__pfet_01v8 W=64 L=0.25 nf=8 ad=9.28 as=11.6 pd=35.2 ps=44.0 $ power switch, wide so the v-to-i keeps 0.3 V of drain-source at 100 uA at sf -40 C (0.21 V at 10/0.15), 0.25 um so it leaks less in power-down than 10/0.15
+xmvp visw sinkoffb vidrn vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=22.3 ps=27.9 $ opens the sink mirror during the preset, four times the old width for the same reason as xmvs
 xmd vdio vdio dsrc vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ copy of the core sink, 1:1
 xrd dsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ copy of the sink degeneration
 xrf vdio vsink vss sky130_fd_pr__res_high_po w=1.41 l=21 $ 5 kOhm filter, pole near 60 MHz with xcf and both sink gates
