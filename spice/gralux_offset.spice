@@ -19,14 +19,14 @@ xmnd2 vc narrow_off ndrn2 vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 nf=1 ad=0.2
 
 * wide ota
 * the pair is degenerated so that 75 pF gives a crossover near 6 mhz at tt with the real v-to-i slope
-xmwt wtail vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a bias unit, 12.5 uA at tt, small for a small wide mirror and a small slew step on vc
+xmwt wtail vbn vss vss sky130_fd_pr__nfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three quarters of a bias unit, 19 uA at tt, so the wide gear slews the larger integrator and v-to-i gate as fast as 12.5 uA slewed 60 pF
 xmws wcom wided wtail vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ tail switch, 5 mV drop
 xrw1 wcom ws1 vss sky130_fd_pr__res_high_po w=1.41 l=21 $ 5 kohm source degeneration
 xrw2 wcom ws2 vss sky130_fd_pr__res_high_po w=1.41 l=21 $ matches xrw1
 xmw1 wmir sensen ws1 vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ 96 um2 for pair offset
 xmw2 wout sensep ws2 vss sky130_fd_pr__nfet_01v8 W=24 L=4 nf=3 ad=6.96 as=6.96 pd=49.7 ps=49.7 $ matches xmw1
-xmw3 wmir wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=44 L=1.5 nf=4 ad=12.76 as=12.76 pd=93.2 ps=93.2 $ twice the old width for the 800 um xmvi, the same current density, so vc sits near this gate and the wide gear settles within 2 mV of zero in the dark at fs 85 C
-xmw4 wout wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=44 L=1.5 nf=4 ad=12.76 as=12.76 pd=93.2 ps=93.2 $ matches xmw3
+xmw3 wmir wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=66 L=1.5 nf=6 ad=19.14 as=19.14 pd=139.8 ps=139.8 $ 66 um for the 800 um xmvi and the 19 uA tail, about the current density of xmvi, so vc sits near this gate and the wide gear settles within 2 mV of zero at every corner and light level
+xmw4 wout wmir vdd vdd sky130_fd_pr__pfet_01v8_lvt W=66 L=1.5 nf=6 ad=19.14 as=19.14 pd=139.8 ps=139.8 $ matches xmw3
 
 * gear switch
 * the gate is larger than minimum because it carries the wide slew current. its pmos side is a t-switch, because
