@@ -417,6 +417,58 @@ with the kit's functional models. No project bench was run.
      - The testbench counts gated clock edges with ``en`` low and fails on any.
      - logic bench
 
+Review of the completed receiver
+--------------------------------
+
+The receiver with every row met at the five corners was run again at the crossed corners with mismatch at
+the ends of the light range, with a power-on that a user will give it, and with the sign-off timed on an
+8-core 2.0 GHz machine. Three serious cases failed in the circuit and one in the sign-off's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 17
+     - sf 1.62 V -40 C with 100 uA of DC light: residual offset over 30 seeds from 3.2 to 36.0 mV, and the
+       narrow gear drifts after ``wide`` falls in 2 of 10 wake seeds.
+     - serious
+     - WINDOW_FIX_17
+     - ``residual_offset_full`` (30 seeds, every corner), ``make crossed`` (offset over 30 seeds and wake
+       over 10 seeds at 0, 50 and 100 uA at sf and fs, 1.62 V, both temperatures)
+   * - 18
+     - fs 1.62 V 85 C in the dark: residual offset over 30 seeds from -13.3 to -1.9 mV.
+     - serious
+     - WINDOW_FIX_18
+     - ``residual_offset_dark`` (30 seeds, every corner), ``make crossed``
+   * - 19
+     - A supply ramp of 10 us with ``en`` and ``rst_n`` tied high and 50 uA of light from the start, no
+       ``restart``: the sequencer left reset once the reference drew current, ran its wide window while
+       the supply was still rising, and the output sat at +490 mV (ss_cold) and -870 mV (ff_hot) 4 us
+       after the ramp. ``bias_on`` could also read high below about 0.7 V of supply.
+     - serious
+     - A supply qualifier in the bias block holds ``bias_on`` low until the reference runs and the supply,
+       divided by a res_high_po string, exceeds the bias units' gate voltage, with 55 to 70 mV of
+       hysteresis. The sequencer's window then starts at 1.42 to 1.59 V over nine corners, late enough
+       that the wide gear acquires near the end of the ramp.
+     - ``poweron_wake`` (every corner), ``poweron_gates_*`` on the routed gates over the ramp (ss_cold and
+       ff_hot)
+   * - G5
+     - Sign-off cost: the power bench ran the routed sequencer gates beside the receiver over its whole
+       3.2 us record, about 21 minutes a corner, and did not finish in 45 minutes on a 2.0 GHz machine.
+       CI took 2081 s on 8 cores and about 414 CPU-minutes on the slower machine.
+     - serious
+     - The power bench is a command that runs the receiver with the sequencer as RTL, then the routed
+       gates alone from their reset state over a powered-down window and a counting window, and adds
+       their current. The link bench's step is capped at 100 ps instead of 20 ps, which moves the eye by
+       under 1%, and the wake benches take up to 5 ns between clock edges. Each bench's CPU time is
+       recorded in the README.
+     - CI wall time and CPU time in the README
+
 Departures from the plan
 ------------------------
 

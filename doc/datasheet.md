@@ -61,9 +61,11 @@ corners without mismatch. Figures marked as the model's come from `gralux/model.
   on from enable, the eye is 1360 mV at tt, 1020 mV at ss_cold and 1476 mV at ff_hot with no bit error
   in 254 bits (`make overload`, schematic with the extracted core, no mismatch).
 - Start-up: the supply and `en` may come in either order. The reference starts from a supply ramp with
-  `en` high (0 to vdd in 10 us, every corner) and from an `en` edge. With `en` and `rst_n` high through
-  the ramp the sequencer waits for the reference, and a later `restart` presets and acquires as after an
-  enable.
+  `en` high (0 to vdd in 10 us, every corner) and from an `en` edge. The bias block holds the sequencer in
+  reset until the reference runs and the supply is above a rising threshold, so a part powered up with
+  `en` and `rst_n` tied high and light present acquires by itself (see Bias and supply qualifier). A
+  supply that dips below the falling threshold resets the sequencer, and the receiver acquires again
+  from a fresh preset once it recovers.
 - Light during the wide gear: the loop acquires whatever average it sees during the wide gear, so the
   light from enable or from a `restart` pulse until `ready` rises must have the payload's average
   current (a balanced preamble or the payload itself). The narrow gear alone cannot acquire a burst, so a
@@ -108,15 +110,23 @@ is a 2 mA CML stage with 350 Ohm loads and a gain of about 2.4. Every tail is a 
 ### Offset loop
 
 The narrow OTA (nfet_01v8 pair 4/8 um, pfet_01v8_lvt mirror 8/8 um, 75 nA tail) senses the
-post-amplifier outputs and integrates on a 60 pF MIM capacitor (`vc`). The wide OTA (nfet_01v8 pair
-24/4 um with 5 kOhm source degeneration, pfet_01v8_lvt mirror 22/1.5 um, 12.5 uA tail) joins it while
-`wide` is high. Its gear switch is an lvt NMOS beside an lvt PMOS T-switch, whose middle node is pulled to
-vss in the narrow gear so that nothing leaks onto `vc`. The integrator drives a pfet_01v8_lvt V-to-I of
-400/2 um, at the length and about the current density of the wide mirror, so `vc` settles near that
-mirror's gate and the wide OTA stays balanced at every corner and light level. An NMOS mirror copies the
-V-to-I current 1:1 into the main sink through a 5 kOhm, 200 fF gate filter. The replica sink gate has the
-same filter. The loop forces the narrow OTA's input to its own offset, so every offset ahead of it is
-removed.
+post-amplifier outputs and integrates on a 75 pF MIM capacitor (`vc`) through 50 Ohm of res_high_po, whose
+zero near 40 MHz serves the wide gear. The wide OTA (nfet_01v8 pair 24/4 um with 5 kOhm source degeneration,
+pfet_01v8_lvt mirror 66/1.5 um, 19 uA tail) joins it while `wide` is high. Its gear switch is an lvt NMOS
+beside an lvt PMOS T-switch, whose middle node is pulled to vss in the narrow gear, and the side on `vc` is
+0.5 um long so that it leaks nothing onto `vc` at hot corners. The integrator drives a pfet_01v8_lvt V-to-I
+of 800/2 um, at the length and about the current density of the wide mirror, so `vc` settles near that
+mirror's gate and the wide OTA stays balanced at every corner and light level. The V-to-I's drain switches
+are wide enough to leave it 0.3 V of drain-source voltage at 100 uA at sf 1.62 V -40 C. An NMOS mirror
+copies the V-to-I current 1:1 into the main sink through a 5 kOhm, 200 fF gate filter. The replica sink
+gate has the same filter. The loop forces the narrow OTA's input to its own offset, so every offset ahead
+of it is removed.
+
+The light range sets the loop's window. `vc` sits lowest at 100 uA of light at sf 1.62 V -40 C, where the
+narrow pair's drain on the `vc` side must stay saturated, and highest in the dark at fs 1.62 V 85 C, where
+the narrow mirror's output must stay saturated and every switch on `vc` must leak far less than the narrow
+OTA's 1 uS can correct. The 800 um V-to-I lifts `vc` by about 50 mV at the bottom of the window against the
+first 400 um device, and the long PMOS switches on `vc` cut their leakage there to well under 1 nA.
 
 | Gear | Crossover at 100 uA of light | Phase margin |
 |---|---|---|
@@ -125,11 +135,29 @@ removed.
 
 Each entry to the wide gear starts with a preset. For 5 clock cycles (`pull`) two stacked nfet_01v8
 pull `vc` to vss. For the next 8 cycles (`diode`) a transmission gate joins `vc` to the V-to-I's drain
-and three bias units load it, so the diode-connected V-to-I pulls `vc` up within tens of nanoseconds to
-its own 75 uA point, between the dark and the full-light currents. The sink mirror is unfed and the narrow OTA parked (mirror gate low, source and
+and two bias units load it, so the diode-connected V-to-I pulls `vc` up within tens of nanoseconds to
+its own 50 uA point, between the dark and the full-light currents and nearer the dark one. The sink mirror is unfed and the narrow OTA parked (mirror gate low, source and
 drain switches open) until both phases end. The loop therefore starts within about 0.1 V of its
 operating point at every corner, wherever power-down, a supply ramp or the last burst left `vc`, and the
 wide gear only has to correct the light level.
+
+### Bias and supply qualifier
+
+The constant-gm reference is a beta multiplier with a 3.6 kOhm res_high_po resistor and a start-up node
+(`kick`) that a copy of the reference current pulls low once the loop runs. Every tail in the chain is a
+multiple of its bias unit (25 uA at tt). The supply qualifier compares a res_high_po divider of vdd (a
+ratio of about 1/1.9, 5 uA) with the bias units' own gate voltage (`vbn`) in an lvt pair whose tail is half
+a bias unit, so the comparator has no current until the reference runs. A guard node held up by 500 kOhm
+and pulled down by a copy of the reference keeps the output low while the reference is off, and a 50 fF
+capacitor holds `bias_on` low at a few tenths of a volt of supply. Once the supply is good the top 30 um of
+the divider is shorted, which gives 55 to 70 mV of hysteresis. `bias_on` is high only when `kick` is low and
+the comparator is high. The divider is switched off with `en`, so the qualifier draws nothing in
+power-down.
+
+The threshold follows the gate voltage of an NMOS, so it moves with corner, but stays under 1.62 V at every
+corner with a margin of about 30 mV at fs 1.62 V -40 C, its highest. Releases lower than about 1.45 V at tt
+leave part of the ramp to the narrow gear once `wide` falls, which plain runs of the receiver with an ideal
+release while designing put at 1.27 us of wake for a release at 1.45 V and 1.68 us at 1.40 V.
 
 ## Characteristics
 
@@ -248,8 +276,8 @@ the eye by 74% at tt (a `signoff sim` of the patched copy), which the agreement 
 `gralux_wake` holds itself in reset while `rst_n`, `en` or `bias_ok` is low, and releases through two
 synchroniser flops. From the release, or from a `restart` request, it raises `pull` for 5 cycles, then
 `diode` for 8 cycles, and keeps `wide` high for 64 cycles in all. `ready` rises when `wide` falls.
-`bias_ok` is the bias block's own start-up state (`bias_on`), so no window starts before the reference
-runs. The counts are the parameters `PULL_CYCLES`, `DIODE_CYCLES` and `WIDE_CYCLES`.
+`bias_ok` is the bias block's `bias_on`, which rises once the reference runs and the supply is above
+the qualifier's threshold, so no window starts before both are within their operating range. The counts are the parameters `PULL_CYCLES`, `DIODE_CYCLES` and `WIDE_CYCLES`.
 
 | Output | After the last rise of `rst_n`, `en` and `bias_ok` | After a `restart` pulse |
 |---|---|---|
