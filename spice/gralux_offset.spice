@@ -51,9 +51,10 @@ xci vcz vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=15 $ 75 pF, large so the narr
 
 * preset
 * the sequencer enters every wide window with pull for 5 clock cycles, then diode for 8. pull takes vc
-* to vss, then the v-to-i is diode-connected onto vc and loaded with two bias units, which pulls vc up in
-* tens of nanoseconds to near the v-to-i's 50 uA point at every corner, wherever power-down, a supply
-* ramp or the last burst left it. the sink mirror stays unfed and the narrow ota parked until both end.
+* to vss, then the v-to-i is diode-connected onto vc and loaded with two bias units and the wide ota's
+* tail, which pulls vc up within the 160 ns phase (time constant about 80 ns) to near the v-to-i's
+* 70 uA point at every corner, wherever power-down, a supply ramp or the last burst left it. the sink
+* mirror stays unfed and the narrow ota parked until both end.
 xmpr1p presetb pull pr_mid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nor of pull and diode, stacked pair at twice the width
 xmpr2p pr_mid diode vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nor
 xmpr1n presetb pull vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ nor
@@ -78,7 +79,7 @@ xmpull2 pullmid pull vss vss sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as
 xmsn vc diode vidrn vss sky130_fd_pr__nfet_01v8_lvt W=6 L=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2 $ carries the low-vc corners, 1.5 times the old width for the larger integrator
 xmsp vc diodeb vidrn vdd sky130_fd_pr__pfet_01v8_lvt W=64 L=1 nf=8 ad=9.28 as=11.6 pd=73.2 ps=82.4 $ conducts with vc near vdd, about 0.5 kohm with vc 0.5 V below vdd at ss 85 C so the preset settles in the diode phase; 0.2 nA of leak at fs 85 C
 xmpl vidrn diode plsrc vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ load switch
-xmplb plsrc vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ two bias units, 50 uA at tt, between the dark and the full-light currents and nearer the dark one, whose wake at hot corners slews the farthest
+xmplb plsrc vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ two bias units, 50 uA at tt, with the wide tail about 70 uA, between the dark and the full-light currents
 
 * v-to-i and sink mirror
 * xmvi has the length and about the current density of the wide mirror, so vc settles near the mirror's

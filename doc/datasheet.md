@@ -135,8 +135,9 @@ first 400 um device, and the long PMOS switches on `vc` cut their leakage there 
 
 Each entry to the wide gear starts with a preset. For 5 clock cycles (`pull`) two stacked nfet_01v8
 pull `vc` to vss. For the next 8 cycles (`diode`) a transmission gate joins `vc` to the V-to-I's drain
-and two bias units load it, so the diode-connected V-to-I pulls `vc` up within tens of nanoseconds to
-its own 50 uA point, between the dark and the full-light currents and nearer the dark one. The sink mirror is unfed and the narrow OTA parked (mirror gate low, source and
+and two bias units load it. The wide OTA, on through the preset, sinks its own tail from the same node,
+so the diode-connected V-to-I pulls `vc` up toward its 70 uA point (at tt), between the dark and the
+full-light currents, with a time constant of about 80 ns. The sink mirror is unfed and the narrow OTA parked (mirror gate low, source and
 drain switches open) until both phases end. The loop therefore starts within about 0.1 V of its
 operating point at every corner, wherever power-down, a supply ramp or the last burst left `vc`, and the
 wide gear only has to correct the light level.

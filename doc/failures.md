@@ -289,3 +289,26 @@ written as a smooth function of time had no breakpoints, but ngspice stepped ove
 0.5 us), so `pull` rose 210 ns after the release. The clock is now a ring of three behavioural inverters
 with RC delays, which is still while the window is shut and which the time step follows once it opens.
 The bench takes 50 to 60 CPU-seconds a corner.
+
+## Offset loop out of its window at the light extremes
+At sf 1.62 V -40 C with 100 uA of light, `vc` fell to 0.75 V and the residual offset over 30 seeds reached
+36 mV. The V-to-I (400/2 um) sat on the sink mirror's diode stack, and with 10/0.15 um drain switches it had
+about 0.21 V of drain-source voltage, so it needed more gate drive, and the narrow pair on the `vc` side was
+left with about 60 mV across it. At the other end, fs 1.62 V 85 C in the dark, `vc` sat 0.28 V below vdd and
+the lvt PMOS switches on `vc` (the diode-phase switch and the gear switch's T side, L = 0.35 um) leaked a few
+nanoamperes onto it, which the narrow OTA's 1 uS turns into millivolts (-13.3 mV worst over 30 seeds). The
+V-to-I is now 800/2 um with 64/0.25 and 40/0.15 um drain switches, which lifts `vc` to 0.80 V there, the wide
+mirror grew with it to keep the wide gear balanced, and the switches on `vc` are 1 um (diode phase) and
+0.5 um (gear switch) long. The steeper V-to-I cost phase margin in the wide gear, so the integrator is
+75 pF behind 50 Ohm of res_high_po, whose zero near 40 MHz brings it back above 73 deg. Over 30 seeds the
+offset is now within 6.7 mV at 0, 50 and 100 uA at sf and fs (1.62 V, both temperatures), and the wake over
+10 seeds at 0, 50 and 100 uA within 0.91 us there (`make crossed`).
+
+## Power-on wake at 1.98 V and with high passives
+With the supply qualifier, the power-on wake with `en` tied high is at most 1.2 us at the five corners, but
+`make crossed` gives 2.61 us at ss 1.98 V -40 C and 2.54 us at tt with high passives. The qualifier releases
+at 1.55 and 1.47 V there, 0.43 and 0.33 V below the final supply, so the wide window ends while the supply
+is still rising and the narrow gear carries the rest of the ramp: the output reaches -38 mV at the end of the
+ramp and decays with the narrow time constant (about 1.7 us). No fix is built. A detector of the supply's
+slope that holds the release until the ramp ends is the direction left, because the threshold itself cannot
+sit closer to 1.98 V without passing 1.62 V at fs -40 C, where it is already 1.59 V.
