@@ -437,13 +437,19 @@ the ends of the light range, with a power-on that a user will give it, and with 
      - sf 1.62 V -40 C with 100 uA of DC light: residual offset over 30 seeds from 3.2 to 36.0 mV, and the
        narrow gear drifts after ``wide`` falls in 2 of 10 wake seeds.
      - serious
-     - WINDOW_FIX_17
+     - ``vc`` sat so low that the narrow pair on its side left saturation, because the V-to-I had only
+       about 0.21 V of drain-source voltage above the sink mirror's diode and needed more gate drive. The
+       V-to-I is now 800/2 um with wide drain switches, which lifts ``vc`` to 0.80 V there, the wide mirror
+       grew with it, and the integrator is 75 pF behind 50 Ohm, whose zero keeps the wide gear above
+       73 degrees. Over 30 seeds the offset is within 6.7 mV at sf and fs.
      - ``residual_offset_full`` (30 seeds, every corner), ``make crossed`` (offset over 30 seeds and wake
        over 10 seeds at 0, 50 and 100 uA at sf and fs, 1.62 V, both temperatures)
    * - 18
      - fs 1.62 V 85 C in the dark: residual offset over 30 seeds from -13.3 to -1.9 mV.
      - serious
-     - WINDOW_FIX_18
+     - The lvt PMOS switches on ``vc`` (diode phase and the gear switch's T side, L = 0.35 um) leaked a few
+       nanoamperes onto ``vc`` with it 0.28 V below vdd. They are now 1 and 0.5 um long and leak under
+       1 nA there.
      - ``residual_offset_dark`` (30 seeds, every corner), ``make crossed``
    * - 19
      - A supply ramp of 10 us with ``en`` and ``rst_n`` tied high and 50 uA of light from the start, no
@@ -468,6 +474,47 @@ the ends of the light range, with a power-on that a user will give it, and with 
        under 1%, and the wake benches take up to 5 ns between clock edges. Each bench's CPU time is
        recorded in the README.
      - CI wall time and CPU time in the README
+
+Review of the widened offset loop
+---------------------------------
+
+The loop as changed for cases 17 and 18 was read by one reviewer who had no part in the change, by hand
+calculation with the kit's model files and the runs already written, with no simulation of its own. It found
+no fault in the loop itself. Saturation of both OTAs across 0 to 100 uA, leakage onto ``vc`` at fs 85 C,
+the gear-change step, both gears' phase margin with the new zero, the narrow cut-off, the 50 Ohm
+resistor's geometry and noise, and the powered-down current were found sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - W1
+     - Power-on with ``en`` tied high at ss 1.98 V -40 C and at tt with high passives: wake 2.61 and
+       2.54 us, because the qualifier releases 0.33 to 0.43 V below the final supply and the narrow gear
+       carries the rest of the ramp. The reading also predicted a miss at ff_hot, which the five-corner run
+       does not show (1.16 us).
+     - serious
+     - Not fixed. A detector of the supply's slope that holds the release until the ramp ends, or a second
+       wide window after a power-on release, is the direction left. Listed as open.
+     - ``poweron_wake`` at the five corners, ``make crossed``
+   * - W2
+     - The preset's landing point was stated as the V-to-I's 50 uA point within tens of nanoseconds. The
+       wide OTA is on through the preset and sinks its tail from the same node, so it lands near 70 uA at
+       tt, with a time constant of about 80 ns.
+     - minor
+     - Text corrected. The landing point still lies between the dark and full-light currents.
+     - wake and ``wake_time_mismatch`` at 0, 50 and 100 uA
+   * - W3
+     - Stale figures in the datasheet's gear table and crossed-corner paragraph, and the 50 Ohm resistor's
+       spread over corners (43 to 58 Ohm by the kit's model) stated as 44 to 56 Ohm.
+     - minor
+     - Updated from the runs.
+     - reading
 
 Departures from the plan
 ------------------------

@@ -46,7 +46,7 @@ xmi3p widebd wided vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 a
 * integrator
 * the series resistor puts a zero near 40 mhz into the wide gear, which keeps 74 deg of phase margin or more with
 * the steeper 800 um v-to-i. the narrow gear crosses over below 130 khz and does not see it.
-xrz vc vcz vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=2 $ two in parallel, 50 ohm at tt, 44 to 56 ohm over the corners
+xrz vc vcz vss sky130_fd_pr__res_high_po w=5.73 l=0.5 m=2 $ two in parallel, 50 ohm at tt, 43 to 58 ohm over the corners by the kit model
 xci vcz vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 m=15 $ 75 pF, large so the narrow ota can run fast mirrors at 100 kHz and, with the 800 um v-to-i gate, keeps the narrow cut-off at or under 106 kHz; bottom plate on the quiet supply
 
 * preset

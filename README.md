@@ -93,19 +93,24 @@ datasheet plots from that run, and print the pending list:
 
 The first `make` installs the Python packages in `requirements.txt` (NumPy, pytest, Matplotlib and
 Pillow) with pip.
-`.ci/run` checks for the tools that come with the machine and runs `make check`. One run in a clean clone
-took 2081 s of wall time on an 8-core machine. The rows of `signoff run signoff/gralux.toml` took 1358 s,
-most of it the power bench, which runs the sequencer's routed gates as transistors for about 21 minutes
-a corner, and the planted faults 602 s. This is over the 30 minutes that CI aims at.
+`.ci/run` checks for the tools that come with the machine and runs `make check`. See Sign-off cost for
+its time.
 
 `make flow` takes the wake sequencer through the stock OpenROAD flow into `build/flow` and prints its
 worst slack and violations. The `flow` bench runs its own copy of the flow in signoff's run folder, which
-takes about 90 s. `make` runs the flow too, and `make gates` then converts the routed netlist and its wire
-capacitance (`flow/netlist.py`) into `build/spice/gralux_wake_gates.spice`, a subcircuit of kit cells that
-the power bench includes. The converter stops on a cell that `signoff/gralux.toml` does not list with
-`parasitics = "c"`, so a cell that the flow starts to use must be added there. With these gates the power
-bench takes about 21 minutes a corner on one core, against 14 s before. The CI time given above was taken
-before that.
+takes about 2 minutes. `make` runs the flow too, and `make gates` then converts the routed netlist and its wire
+capacitance (`flow/netlist.py`) into `build/spice/gralux_wake_gates.spice`, a subcircuit of kit cells. The
+converter stops on a cell that `signoff/gralux.toml` does not list with `parasitics = "c"`, so a cell that
+the flow starts to use must be added there and to the `power` bench's cells.
+
+The `power` bench (`benches/power/run.py`) runs two decks at each corner. The receiver runs with its
+sequencer as RTL through an enabled window in the narrow gear and a powered-down window. The routed gates
+then run alone from their reset state, first held powered down with `clk` running and then counting the
+first cycles of their wide window, and their current is added to the receiver's. The counting window is
+read in place of the narrow gear because the counter toggles there, so it bounds the narrow gear's
+current, and because the gates cost about 20 ms of CPU a time step. The `wake_gates` bench runs the
+gates and the bias block over a supply ramp, with the clock running only around the qualifier's
+threshold for the same reason.
 
 The `model` bench (`benches/model/run.py`) simulates the chain's AC and noise and the PRBS7 link at
 the corner it is run at, and evaluates the link model in `gralux/model.py` against the transistor eye.
@@ -127,12 +132,49 @@ nfet_01v8_lvt 0.15 8 1e-3` reads them back as a width, g_m, g_m/g_ds and f_T.
 `make sinkrange` sweeps the main sink against the V-to-I gate at every corner, on the schematic, and keeps
 the result in `build/sweeps/sinkrange.txt`. `make crossed` runs the short benches once at eight crossed
 corners (sf and fs at 1.62 V and both temperatures, ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, tt
-with low and with high passives) and keeps the output in `build/crossed/crossed.txt`. `make late-light`
+with low and with high passives) and keeps the output in `build/crossed/crossed.txt`. It then runs the
+offset bench over 30 seeds and the wake bench over 10 seeds at 0, 50 and 100 uA at the four sf and fs
+corners, where the offset loop's window is skewed, into `build/crossed/mismatch.txt`. `make late-light`
 wakes the receiver in the dark, turns on 50 uA of light after `ready` and runs it without and with a
 `restart` pulse at tt and ss_hot. Its configuration, `signoff/recorded/late_light.toml`, stays out of CI
 because the run without a pulse lasts 250 us. It keeps the output in `build/late_light/late_light.txt`
 and the waveforms beside it. `make overload` runs PRBS7 from 0 to 100 uA at tt, ss_cold and ff_hot and keeps the output in
-`build/overload/overload.txt`. No row judges any of these four, and the datasheet records them.
+`build/overload/overload.txt`. `make cpu-times` runs each bench alone at its rows' corners and samples
+under `/usr/bin/time` and keeps the times in `build/cpu/times.txt`. No row judges any of these five, and
+the datasheet or the README records them.
+
+## Sign-off cost
+
+CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes, so that a 2-core machine
+still finishes in about 90 minutes. CI_TIMES_PLACEHOLDER
+
+Each bench's CPU time below comes from `make cpu-times` on an 8-core 2.0 GHz machine, run once at the
+commit before the offset loop was widened (the loop's resizing leaves each bench's run count and length as
+they were). It is the user and system time of `signoff sim` on that bench alone, at its rows' corners and
+samples, while other simulations shared the machine, so it reads high against an idle machine.
+
+| Bench | Runs | CPU (s) |
+|---|---|---|
+| wake (`wake_time` and 150 runs of `wake_time_mismatch`) | 155 | 2823 |
+| link | 5 | 876 |
+| model | 5 | 744 |
+| wake_ramp | 5 | 359 |
+| power (receiver, then the routed gates) | 5 | 344 |
+| poweron | 5 | 277 |
+| offset (three lights a run) | 150 | 246 |
+| flow | 1 | 167 |
+| startup | 5 | 125 |
+| wake_gates | 2 | 94 |
+| startup_ramp, stability, noise, ac, lowcut, supply, logic | 31 | 98 |
+| core_dc (`signoff/gralux_core.toml`) | 30 | 19 |
+| all benches | | 6170 (103 minutes) |
+
+The planted faults rerun their rows at every corner: the residual offset (150 runs), the model (5), the
+bandwidth (5, after redrawing the core) and the logic bench. The power bench ran the routed gates beside the
+receiver over its whole record before, about 21 minutes a corner, and the link bench stepped at 20 ps
+throughout. The link bench now takes steps of up to 100 ps, which moves the eye at tt from 535.1 (10 ps) and
+533.6 mV (20 ps) to 538.1 mV, and the wake, wake_ramp and poweron benches up to 5 ns between clock edges,
+which leaves their figures within 0.1 ns and 0.01 mV.
 
 ## Layout of the repository
 

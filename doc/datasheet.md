@@ -217,24 +217,40 @@ at ff_hot with the gate at vdd.
 ## Crossed corners
 
 `make crossed` runs the short benches once, without mismatch, at eight more corners and keeps the output
-in `build/crossed/crossed.txt`. Every row is met there except the supply rejection. The powered-down
-column was taken before the power bench counted the sequencer, so it holds the receiver alone.
+in `build/crossed/crossed.txt`. The powered-down column counts the sequencer's routed gates. Every row is
+met there except the supply rejection and the power-on wake at ss 1.98 V -40 C and at tt with high passives
+(see Limits not met). The figures below come from the run of `make crossed` on the design as it stands,
+with the core extracted.
 
-| Corner | Bandwidth (MHz) | Transimpedance (dBOhm) | Noise (uA) | Wake (us) | Wake after ramp (us) | Loop phase margin (deg) | Low cut-off (kHz) | Powered down (uA) | Supply gain (V/V) |
-|---|---|---|---|---|---|---|---|---|---|
-| sf 1.62 V -40 C | 1126 | 88.6 | 0.177 | 0.50 | 0.46 | 71.0 | 86 | 0.18 | 1.82 |
-| sf 1.62 V 85 C | 946 | 88.0 | 0.196 | 0.58 | 0.50 | 77.2 | 47 | 0.29 | 0.81 |
-| fs 1.62 V -40 C | 1031 | 89.3 | 0.163 | 0.54 | 0.52 | 71.8 | 79 | 0.19 | 1.19 |
-| fs 1.62 V 85 C | 626 | 88.3 | 0.163 | 0.55 | 0.59 | 78.6 | 36 | 1.36 | 0.61 |
-| ff 1.62 V 85 C | 654 | 85.2 | 0.178 | 0.45 | 0.50 | 79.1 | 45 | 1.46 | 0.53 |
-| ss 1.98 V -40 C | 1143 | 92.0 | 0.162 | 0.58 | 0.49 | 65.0 | 104 | 0.23 | 2.69 |
-| tt, passives low | 1048 | 85.9 | 0.197 | 0.49 | 0.45 | 75.1 | 67 | 0.20 | 0.60 |
-| tt, passives high | 958 | 91.2 | 0.165 | 0.66 | 0.50 | 70.2 | 70 | 0.30 | 1.18 |
+| Corner | Bandwidth (MHz) | Transimpedance (dBOhm) | Noise (uA) | Wake (us) | Wake after ramp and `restart` (us) | Power-on wake (us) | Release (V) | Loop phase margin (deg) | Low cut-off (kHz) | Powered down (uA) | Supply gain (V/V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf 1.62 V -40 C | 1115 | 88.6 | 0.176 | 0.49 | 0.47 | 0.00 | 1.47 | 76.7 | 98 | 0.83 | 2.39 |
+| sf 1.62 V 85 C | 950 | 88.1 | 0.196 | 0.57 | 0.46 | 0.00 | 1.42 | 77.2 | 52 | 0.96 | 1.87 |
+| fs 1.62 V -40 C | 1038 | 89.3 | 0.163 | 0.52 | 0.50 | 0.13 | 1.59 | 73.1 | 83 | 0.87 | 2.23 |
+| fs 1.62 V 85 C | 627 | 88.3 | 0.162 | 0.60 | 0.49 | 0.00 | 1.53 | 76.3 | 44 | 2.01 | 1.31 |
+| ff 1.62 V 85 C | 654 | 85.2 | 0.178 | 0.52 | 0.52 | 0.00 | 1.47 | 77.7 | 50 | 2.00 | 1.24 |
+| ss 1.98 V -40 C | 1145 | 92.1 | 0.162 | 0.57 | 0.48 | 2.61 | 1.55 | 74.4 | 103 | 1.53 | 2.77 |
+| tt, passives low | 1056 | 85.9 | 0.198 | 0.48 | 0.50 | 0.00 | 1.54 | 76.0 | 66 | 0.94 | 1.73 |
+| tt, passives high | 962 | 91.3 | 0.165 | 0.64 | 0.47 | 2.54 | 1.47 | 74.1 | 69 | 1.05 | 2.06 |
 
-The thinnest margins are the bandwidth at fs 1.62 V 85 C (626 MHz) and the wide gear's phase margin at
-ss 1.98 V -40 C (65.0 deg). With 100 uA of light at sf 1.62 V -40 C the narrow pair has about 60 mV of
-drain-source voltage, and the narrow gear settles with about 5 mV of systematic offset (an operating point
-run once while designing).
+The thinnest margins are the bandwidth at fs 1.62 V 85 C (627 MHz) and the power-on wake at the two
+corners where the qualifier releases far below the final supply. The release is the supply at the
+sequencer's first `pull` after a 10 us ramp with `en` tied high.
+
+The same run holds the offset loop's window with mismatch at the four corners that skew it. The offset is
+given as mean - 3 sigma to mean + 3 sigma over 30 seeds, narrow gear, and the wake as the worst of 10
+seeds, with DC light.
+
+| Corner | Offset, dark (mV) | Offset, 50 uA (mV) | Offset, 100 uA (mV) | Wake, dark (us) | Wake, 50 uA (us) | Wake, 100 uA (us) |
+|---|---|---|---|---|---|---|
+| sf 1.62 V -40 C | -3.4 to 5.0 | -2.9 to 5.8 | -2.5 to 6.6 | 0.69 | 0.53 | 0.61 |
+| sf 1.62 V 85 C | -3.7 to 5.6 | -3.3 to 6.0 | -3.0 to 6.3 | 0.77 | 0.63 | 0.61 |
+| fs 1.62 V -40 C | -3.4 to 4.9 | -3.0 to 5.3 | -2.7 to 5.6 | 0.73 | 0.56 | 0.62 |
+| fs 1.62 V 85 C | -4.2 to 4.6 | -2.9 to 6.1 | -2.5 to 6.6 | 0.91 | 0.66 | 0.66 |
+
+With 100 uA of light at sf 1.62 V -40 C, `vc` sits at 0.80 V, about 0.1 V above the narrow pair's common
+source, and in the dark at fs 1.62 V 85 C it sits 0.24 V below vdd, where the switches on `vc` leak under
+1 nA.
 
 ## Link model
 
@@ -362,3 +378,12 @@ passive network on the replica side tracks that over corners. These attempts wer
 
 A matched supply for both TIAs behind a filter, or a dummy photodiode on the replica input, is the
 direction left.
+
+The power-on wake (at most 2 us from the supply reaching its final value, a project row) is met at the
+five corners but not at two crossed corners in `make crossed`: 2.61 us at ss 1.98 V -40 C and 2.54 us at
+tt with high passives. The supply qualifier releases there 0.43 and 0.33 V below the final supply, so the
+64-cycle wide window ends while the supply is still rising, and the narrow gear removes the rest of the
+ramp's effect (up to 38 mV) with its own time constant. The threshold cannot rise further, because it
+already reaches 1.59 V at fs 1.62 V -40 C. A detector of the supply's slope that holds the release until
+the ramp ends is the direction left. A part that misses it acquires at its next `restart` or `en` edge.
+
