@@ -312,3 +312,12 @@ is still rising and the narrow gear carries the rest of the ramp: the output rea
 ramp and decays with the narrow time constant (about 1.7 us). No fix is built. A detector of the supply's
 slope that holds the release until the ramp ends is the direction left, because the threshold itself cannot
 sit closer to 1.98 V without passing 1.62 V at fs -40 C, where it is already 1.59 V.
+
+## Supply rejection worse near 100 MHz with the 800 um V-to-I
+The widened offset loop raised the supply-to-output gain at tt from 0.77 V/V (near 1 GHz) to 1.94 V/V, now
+peaking near 100 MHz, and the worst corner from 3.60 to 3.66 V/V at ss_cold (`signoff run`, supply bench).
+Plain reruns of the tt deck with single changes put the cause in the V-to-I's drain capacitance, which
+couples vdd into the sink mirror's diode and through the gate filter into the main sink: with the 400 um
+device the peak is 1.06 V/V, and with the 800 um device but no drain junction 1.39 V/V. The supply row was
+already not met, and this is not mended yet. A V-to-I drain that is cascoded or shielded from the n-well,
+or a sink gate filter with a lower pole, is the direction, with the wide gear's phase margin to keep.
