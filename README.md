@@ -27,43 +27,47 @@ sequencer.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/gralux.toml` at the five locked corners, with
-`gralux_core` simulated from its extracted layout and every other block from its schematic with
-estimated wire loads. The worst value over the corners is given unless a corner is named. The datasheet
-gives each corner, the crossed corners and the layout. The power rows also count the wake sequencer, whose
-routed gates run in the power bench beside the RTL that drives the receiver. Those two rows were rerun with
-`signoff sim` at each corner once the gates were added.
+Every figure below comes from `signoff run signoff/gralux.toml` in the CI run recorded under Sign-off
+cost, at the five locked corners, with `gralux_core` simulated from its extracted layout and every other
+block from its schematic with estimated wire loads. The worst value over the corners is given unless a
+corner is named. The datasheet gives each corner, the crossed corners and the layout. The power rows count
+the wake sequencer, whose routed gates run in a deck of their own within the power bench.
 
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
 | Bit errors, PRBS7, 254 bits after wake | 0 | 0 | every corner |
 | Vertical eye, 20 uA pk-pk | at least 150 mV | 349 mV | ff_hot |
 | Transimpedance | at least 80 dBOhm | 85.7 dBOhm | ff_hot |
-| Bandwidth | at least 600 MHz | 695 MHz | ff_hot |
+| Bandwidth | at least 600 MHz | 696 MHz | ff_hot |
 | Input-referred noise to 2 GHz | at most 0.6 uA | 0.19 uA | ss_hot |
-| Wake time, 50 uA DC | at most 2 us | 0.69 us | ss_hot |
-| Residual offset, mean and 3 sigma, 30 seeds, every corner | at most 10 mV | 6.95 mV | ss_hot |
-| Narrow-gear low cut-off | at most 200 kHz | 108 kHz | ff_cold |
-| Power enabled | at most 25 mW | 15.6 mW | tt |
-| Current powered down, sequencer included, `clk` running | at most 10 uA | 3.2 uA | ff_hot |
+| Wake time, 50 uA DC | at most 2 us | 0.68 us | ss_hot |
+| Residual offset, mean and 3 sigma, 30 seeds, 50 uA | at most 10 mV | 6.2 mV | ss_hot |
+| Residual offset, mean and 3 sigma, 30 seeds, dark | at most 10 mV | 5.6 mV | ss_hot |
+| Residual offset, mean and 3 sigma, 30 seeds, 100 uA | at most 10 mV | 6.5 mV | ss_hot |
+| Narrow-gear low cut-off | at most 200 kHz | 107 kHz | ff_cold |
+| Power enabled | at most 25 mW | 15.7 mW | tt |
+| Current powered down, sequencer included, `clk` running | at most 10 uA | 2.9 uA | ff_hot |
 | TIA phase margin | at least 45 deg | 68 deg | ss_cold |
-| Offset loop phase margin, both gears | at least 60 deg | 70 deg | ss_cold |
-| Bias start-up from `en` | at most 300 ns | 66 ns | ss_cold |
+| Offset loop phase margin, both gears | at least 60 deg | 74.6 deg | ss_hot |
+| Bias start-up from `en` | at most 300 ns | 67 ns | ss_cold |
 | Bias start-up after a supply ramp with `en` high | at most 0.3 us | 0 us | every corner |
-| Wake after a supply ramp with `en` high and a `restart` | at most 2 us | 0.59 us | ss_hot |
-| Wake time over 10 mismatch seeds at 0, 50 and 100 uA | at most 2 us | 1.25 us | ss_hot, dark |
-| Supply to differential output, 10 kHz to 1 GHz | at most 0.5 V/V | 3.6 V/V, not met | ss_cold |
+| Wake after a supply ramp with `en` high and a `restart` | at most 2 us | 0.53 us | ff_hot |
+| Wake after power-on with `en` high and 50 uA, no `restart` | at most 2 us | 1.20 us | tt |
+| Routed sequencer gates over a power-on ramp: `pull` before release, release supply, `bias_on` rises | 0, under 1.62 V, at most 1 | 0, 1.54 V, 1 | ss_cold and ff_hot |
+| Wake time over 10 mismatch seeds at 0, 50 and 100 uA | at most 2 us | 0.96 us | ss_hot, dark |
+| Supply to differential output, 10 kHz to 1 GHz | at most 0.5 V/V | 3.66 V/V, not met | ss_cold |
 | Main against replica TIA output, 30 seeds, drawn core alone | within 20 mV | 11.0 mV | tt |
-| Model eye against the transistor eye | within 15% | 8.2% | ss_cold |
-| Sensitivity for a bit-error rate of 1e-12, model (stretch) | at most 10 uA pk-pk | 2.99 uA | ff_hot |
+| Model eye against the transistor eye | within 15% | 8.7% | ss_cold |
+| Sensitivity for a bit-error rate of 1e-12, model (stretch) | at most 10 uA pk-pk | 3.03 uA | ff_hot |
 | Baseline wander, PRBS31, model (stretch) | at most 0.2 dB | 0.18 dB | ff_cold |
 | Sequencer self-checking bench and reset test | no failure, no unknown | 0 and 0 | |
 | Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | 13.14 and 0.105 ns | |
 | Sequencer routing and antenna violations | 0 | 0 | |
 
 The drawn core passes DRC in KLayout and Magic and matches in netgen (`signoff run
-signoff/gralux_core.toml`). The supply rejection row is open after five recorded attempts. It stands in
-`signoff/pending`, which CI prints, with every other open item.
+signoff/gralux_core.toml`). The supply rejection row is open after five recorded attempts, and the
+power-on wake misses 2 us at two crossed corners (`make crossed`). Both stand in `signoff/pending`, which
+CI prints, with every other open item.
 
 ## Tools
 
@@ -146,7 +150,13 @@ the datasheet or the README records them.
 ## Sign-off cost
 
 CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes, so that a 2-core machine
-still finishes in about 90 minutes. CI_TIMES_PLACEHOLDER
+still finishes in about 90 minutes. One run of `.ci/run` in a clean clone, timed with
+`/usr/bin/time -v`, took 1782 s (29 min 42 s) of wall time and 8173 s (136 CPU-minutes, 7944 s user and
+229 s system) on an 8-core 2.0 GHz machine, while up to two other simulations shared the machine for part of
+it. In that run the rows of `signoff run signoff/gralux.toml` took 1042 s of wall time
+and its planted faults 566 s. Before the power bench split its gates off, one run took 2081 s on a faster
+machine, and a run on a machine of this kind took about 414 CPU-minutes with the power bench cut off by
+its time-out.
 
 Each bench's CPU time below comes from `make cpu-times` on an 8-core 2.0 GHz machine, run once at the
 commit before the offset loop was widened (the loop's resizing leaves each bench's run count and length as

@@ -8,10 +8,11 @@ SystemVerilog sequencer, clocked at 50 MHz, times the preset and the gears.
 Unless another run is named, every figure comes from `signoff run signoff/gralux.toml` at the five
 locked corners. In that run `gralux_core` is simulated from its extracted layout (capacitance only) and
 every other block from its schematic with estimated wire loads, and the sequencer runs as RTL in
-co-simulation. The power bench also runs the sequencer's routed gates beside the RTL, as kit cells
-extracted from their layouts with the routed wire capacitance, so its power figures include the
-sequencer. Crossed corners come from `make crossed`, which runs the short benches once at eight more
-corners without mismatch. Figures marked as the model's come from `gralux/model.py` (see Link model).
+co-simulation. That run is the one of the CI run recorded in the README. The power bench also runs the
+sequencer's routed gates alone, as kit cells extracted from their layouts with the routed wire
+capacitance, and adds their current, so its power figures include the sequencer. Crossed corners come
+from `make crossed`, which runs the short benches once at eight more corners without mismatch and the
+offset and wake benches over mismatch at four of them. Figures marked as the model's come from `gralux/model.py` (see Link model).
 
 ## Block diagram
 
@@ -130,8 +131,8 @@ first 400 um device, and the long PMOS switches on `vc` cut their leakage there 
 
 | Gear | Crossover at 100 uA of light | Phase margin |
 |---|---|---|
-| narrow | 42 (ss_hot) to 122 kHz (ff_cold) | 80 deg or more |
-| wide | 3.8 (ss_hot) to 7.7 MHz (ff_cold) | 69.8 deg worst, ss_cold |
+| narrow | 51 (ss_hot) to 120 kHz (ff_cold) | 79.8 deg or more |
+| wide | 5.5 (ss_hot) to 8.9 MHz (ff_cold) | 74.6 deg worst, ss_hot |
 
 Each entry to the wide gear starts with a preset. For 5 clock cycles (`pull`) two stacked nfet_01v8
 pull `vc` to vss. For the next 8 cycles (`diode`) a transmission gate joins `vc` to the V-to-I's drain
@@ -164,27 +165,29 @@ release while designing put at 1.27 us of wake for a release at 1.45 V and 1.68 
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Eye opening, 20 uA pk-pk, PRBS7 (mV) | 534 | 662 | 646 | 414 | 349 | at least 150 |
+| Eye opening, 20 uA pk-pk, PRBS7 (mV) | 541 | 665 | 649 | 419 | 349 | at least 150 |
 | Bit errors in 254 bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | Transimpedance (dBOhm) | 88.9 | 91.2 | 90.6 | 86.9 | 85.7 | at least 80 |
-| Bandwidth (MHz) | 1001 | 1084 | 936 | 962 | 695 | at least 600 |
-| Input-referred noise to 2 GHz (uA) | 0.178 | 0.172 | 0.189 | 0.163 | 0.178 | at most 0.6 |
-| Wake time, 50 uA DC (us) | 0.56 | 0.59 | 0.69 | 0.47 | 0.44 | at most 2 |
-| Wake after a supply ramp with `en` high and a `restart` (us) | 0.46 | 0.48 | 0.59 | 0.50 | 0.49 | at most 2 |
-| Narrow-gear low cut-off (kHz) | 69 | 82 | 38 | 108 | 58 | at most 200 |
-| Power enabled (mW) | 15.6 | | | | | at most 25 at tt |
-| Current powered down, `clk` running (uA) | 0.97 | 0.88 | 1.40 | 0.94 | 3.17 | at most 10 |
-| Sequencer's own current, enabled (uA) | 35.4 | 31.2 | 32.2 | 38.8 | 40.5 | |
-| Sequencer's own current, powered down, `clk` running (uA) | 0.73 | 0.67 | 1.05 | 0.79 | 0.83 | |
-| Receiver's current powered down, without the sequencer (uA) | 0.24 | 0.21 | 0.35 | 0.15 | 2.34 | |
-| TIA phase margin (deg) | 82.2 | 68.4 | 76.7 | 87.0 | 91.2 | at least 45 |
-| Offset loop phase margin (deg) | 72.4 | 69.8 | 76.7 | 71.6 | 76.3 | at least 60 |
-| Bias start-up from `en` (ns) | 62 | 66 | 52 | 59 | 57 | at most 300 |
+| Bandwidth (MHz) | 1007 | 1082 | 936 | 970 | 696 | at least 600 |
+| Input-referred noise to 2 GHz (uA) | 0.179 | 0.172 | 0.189 | 0.164 | 0.178 | at most 0.6 |
+| Wake time, 50 uA DC (us) | 0.54 | 0.57 | 0.68 | 0.46 | 0.52 | at most 2 |
+| Wake after a supply ramp with `en` high and a `restart` (us) | 0.51 | 0.41 | 0.53 | 0.49 | 0.53 | at most 2 |
+| Wake after power-on with `en` high and 50 uA, from the supply at its final value (us) | 1.20 | 0 | 0 | 1.15 | 1.16 | at most 2 |
+| Supply at the sequencer's first `pull` after power-on (V) | 1.50 | 1.55 | 1.48 | 1.52 | 1.48 | under 1.62 |
+| Narrow-gear low cut-off (kHz) | 68 | 88 | 46 | 107 | 57 | at most 200 |
+| Power enabled (mW) | 15.7 | | | | | at most 25 at tt |
+| Current powered down, `clk` running (uA) | 0.99 | 0.89 | 1.42 | 0.97 | 2.89 | at most 10 |
+| Sequencer's own current, counting its wide window (uA) | 42.4 | 37.8 | 39.2 | 47.5 | 50.9 | |
+| Sequencer's own current, powered down, `clk` running (uA) | 0.74 | 0.68 | 1.06 | 0.81 | 0.86 | |
+| Receiver's current powered down, without the sequencer (uA) | 0.25 | 0.21 | 0.35 | 0.16 | 2.03 | |
+| TIA phase margin (deg) | 83.1 | 68.0 | 77.2 | 87.4 | 91.2 | at least 45 |
+| Offset loop phase margin (deg) | 74.8 | 75.4 | 74.6 | 75.7 | 77.1 | at least 60 |
+| Bias start-up from `en` (ns) | 62 | 67 | 53 | 59 | 57 | at most 300 |
 | Bias start-up after a supply ramp with `en` high (us) | 0 | 0 | 0 | 0 | 0 | at most 0.3 |
 | Equaliser tail V_DS - V_DSAT (mV) | 153 | 73 | 80 | 230 | 220 | |
-| Peaking of the transimpedance (dB) | 0.0 | 1.24 | 0.49 | 0.0 | 0.0 | |
-| Supply to differential output at 10 MHz (V/V) | 0.49 | 0.52 | 0.51 | 0.42 | 0.33 | |
-| Supply to differential output, 10 kHz to 1 GHz (V/V) | 0.77 | 3.60 | 1.58 | 0.93 | 0.82 | at most 0.5, not met |
+| Peaking of the transimpedance (dB) | 0.0 | 1.22 | 0.41 | 0.0 | 0.0 | |
+| Supply to differential output at 10 MHz (V/V) | 0.53 | 0.67 | 0.61 | 0.43 | 0.35 | |
+| Supply to differential output, 10 kHz to 1 GHz (V/V) | 1.94 | 3.66 | 1.94 | 1.94 | 1.37 | at most 0.5, not met |
 
 The noise figure is an estimate from `.noise`, integrated from 10 kHz to 2 GHz at the differential
 output and divided by the transimpedance at 30 MHz.
@@ -201,18 +204,21 @@ bandwidth, while the integrated figure above is divided by the midband transimpe
 
 ![Input-referred noise density at the five corners](gralux_noise.png)
 
-The residual output offset over 30 mismatch seeds in the narrow gear with 50 uA of light is 6.95 mV
-(|mean| + 3 sigma) at ss_hot, its worst corner, against 10 mV. Its sigma is 1.5 to 1.7 mV and its mean
-1.4 to 1.8 mV at the five corners.
+The residual output offset over 30 mismatch seeds in the narrow gear is within 6.5 mV (|mean| + 3 sigma)
+at every corner and light level, against 10 mV.
+
+| Light | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| dark (mV) | -3.4 to 5.2 | -3.4 to 5.0 | -3.7 to 5.6 | -3.4 to 4.9 | -3.5 to 5.4 |
+| 50 uA (mV) | -3.0 to 5.7 | -2.9 to 5.5 | -3.2 to 6.2 | -3.0 to 5.3 | -3.0 to 5.9 |
+| 100 uA (mV) | -2.7 to 5.9 | -2.6 to 5.9 | -2.8 to 6.5 | -2.7 to 5.5 | -2.7 to 6.2 |
 
 Over 10 mismatch seeds at each corner and at 0, 50 and 100 uA of light (150 runs), the wake time is at
-most 1.25 us, at ss_hot in the dark. The wide OTA's own offset has a sigma of 2.6 to 3.0 mV (3.8 mV at
-ss_hot in the dark, where the wide gear is still settling when `wide` falls), and the gear step stays
-under 6.3 mV.
+most 0.96 us, at ss_hot in the dark.
 
 `make sinkrange` sweeps the main sink against the V-to-I gate with 100 uA of light, on the schematic.
-The sink reaches 150 uA with the gate 0.46 (ff_hot) to 0.83 V (ss_cold) below vdd, and carries 130 nA
-at ff_hot with the gate at vdd.
+With the 800 um V-to-I the sink reaches 150 uA with the gate 0.39 (ff_hot) to 0.78 V (ss_cold) below
+vdd, and carries 250 nA at ff_hot with the gate at vdd.
 
 ## Crossed corners
 
