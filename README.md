@@ -193,10 +193,10 @@ which leaves their figures within 0.1 ns and 0.01 mV.
 | `spice/` | one leaf block a file, the top levels `gralux_afe` (analog) and `gralux_rx` (with the sequencer) |
 | `rtl/` | `gralux_wake`, the wake sequencer |
 | `tb/` | the sequencer's self-checking bench and reset test, and their runner |
-| `benches/` | one ngspice deck a bench, the photodiode model, and the model bench with its decks (`benches/model/`) |
+| `benches/` | one ngspice deck a bench, the photodiode model, and the model and power command benches with their decks (`benches/model/`, `benches/power/`) |
 | `flow/` | the sequencer's flow configuration, constraints, run script, figure reader and netlist converter |
 | `layout/` | the Magic script that draws `gralux_core` (`make layout`), and the plot script behind `doc/gralux_core_layout.png` (`make layout-png`) |
-| `gralux/` | gm/ID tables, stimulus, eye and wake measurement, the link model, datasheet plots |
+| `gralux/` | gm/ID tables, stimulus, eye, wake and power-on measurement, the deck runner of the command benches, the link model, datasheet plots |
 | `signoff/` | the sign-off configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |
 | `tests/` | pytest tests, planted faults in `tests/faults/` |
 | `doc/` | datasheet and its plots, design review, design failures |
