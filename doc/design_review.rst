@@ -521,7 +521,11 @@ Departures from the plan
 
 The built design differs from the reviewed plan in these points, which have not been reviewed again:
 
-- The integrator is 60 pF, not 10 pF, so that the narrow OTA runs at 75 nA with a fast mirror.
+- The integrator is 75 pF behind 50 Ohm, not 10 pF, so that the narrow OTA runs at 75 nA with a fast
+  mirror and the wide gear keeps its phase margin with the 800 um V-to-I that cases 17 and 18 needed.
+- The bias block holds ``bias_on`` low until a supply qualifier (a res_high_po divider against the bias
+  units' gate voltage) finds the supply above 1.42 to 1.59 V, which case 19 needed. The qualifier was not
+  read by a second reviewer.
 - The V-to-I is undegenerated and its slope follows its current, and the wide crossover reaches about
   7.7 MHz at ff_cold against the 4.5 MHz planned. The sink mirror-gate filter sits near 60 MHz instead,
   and the phase margin is 67 degrees or more in the wide gear at the five corners.
