@@ -156,7 +156,9 @@ still finishes in about 90 minutes. One run of `.ci/run` in a clean clone, timed
 it. In that run the rows of `signoff run signoff/gralux.toml` took 1042 s of wall time
 and its planted faults 566 s. Before the power bench split its gates off, one run took 2081 s on a faster
 machine, and a run on a machine of this kind took about 414 CPU-minutes with the power bench cut off by
-its time-out.
+its time-out. A second clean-clone run, on the commit that recorded these figures, gave the same
+figures in 1785 s of wall time and 7358 s (123 CPU-minutes), again with other simulations sharing the
+machine for part of it.
 
 Each bench's CPU time below comes from `make cpu-times` on an 8-core 2.0 GHz machine, run once at the
 commit before the offset loop was widened (the loop's resizing leaves each bench's run count and length as
