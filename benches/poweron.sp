@@ -4,8 +4,10 @@ gralux poweron: supply ramp with en and rst_n tied high and 50 uA of DC light fr
 .include $ROOT/spice/gralux_rx.spice
 .include $ROOT/benches/photodiode.inc
 
-vdd vdd 0 pwl(0 0 10u {vdd})
-vpd vpd 0 pwl(0 0 10u {vdd})
+.param ramp = 10u
+.csparam ramp = {ramp}
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vpd vpd 0 pwl(0 0 {ramp} {vdd})
 vlight light 0 50
 
 * controls through 50 ohm, en and rst_n follow the supply
@@ -35,7 +37,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(outp) v(outn) v(held) v(seen)
-tran 1n 14.2u 9.5u 5n
+let start = ramp - 0.5u
+let stop = ramp + 4.2u
+tran 1n $&stop $&start 5n
 let outp = v(outp)
 let outn = v(outn)
 wrdata poweron.dat outp outn

@@ -11,7 +11,8 @@ ren vdd en 50
 rrst vdd rst_n 50
 rrestart restart 0 50
 
-xbias vdd 0 en enb vbn vrep bias_on gralux_bias
+xbias vdd 0 en enb vbn vrep kick gralux_bias
+xsupervisor vdd 0 enb vbn kick bias_on gralux_supervisor
 xwake vdd 0 clk rst_n en restart bias_on wide ready pull diode gralux_wake_gates
 
 * the buffers that the sequencer drives in the receiver
@@ -21,19 +22,22 @@ xloadpull pull 0 0 vdd vdd pull_out sky130_fd_sc_hd__buf_2
 xloaddiode diode 0 0 vdd vdd diode_out sky130_fd_sc_hd__buf_2
 
 * clock window
-* The gates cost about 20 ms of CPU for each time step, so the clock runs only from 4% of supply below the
-* qualifier's threshold (tap within 4% of vbn, with the reference running, 11 to 18 cycles in reset)
-* until pull first rises, and the ramp around it passes in large steps. Both flags are latched on small
-* capacitors. The clock is a three-stage ring of behavioural inverters at 50 MHz, because a pulse source
-* sets a breakpoint at every edge even while it is gated off.
+* The gates cost about 20 ms of CPU for each time step, so the clock runs only from 12% of supply below the
+* supervisor's threshold (tap within 12% of vbn, with the reference running, 40 or more cycles in reset, more
+* than the hold that marks a power-on) until 80 cycles after pull first rises, enough to show whether wide
+* outlasts the 64 cycles of an ordinary window, and the ramp around it passes in large steps. The flags and
+* the timer are held on small capacitors. The clock is a three-stage ring of behavioural inverters at 50 MHz,
+* because a pulse source sets a breakpoint at every edge even while it is gated off.
 .func sig(x) {(1 + tanh((x - 0.5) / 0.05)) / 2}
-bopen 0 open i = 10u * (1 + tanh((v(xbias.tap) - 0.96 * v(vbn)) / 2m)) * (1 + tanh((v(vbn) - 0.5) / 10m))
+bopen 0 open i = 10u * (1 + tanh((v(xsupervisor.tap) - 0.88 * v(vbn)) / 2m)) * (1 + tanh((v(vbn) - 0.5) / 10m))
 + * (1 - tanh((v(open) - 1) / 50m)) / 8
 copen open 0 0.1p
-bshut 0 shut i = 10u * (1 + tanh(min(v(pull) - v(vdd) / 2, v(pull) - 0.4) / 20m))
-+ * (1 - tanh((v(shut) - 1) / 50m)) / 4
-cshut shut 0 0.1p
-bring1 ring1_in 0 v = 1 - sig(v(ring3)) * sig(v(open)) * (1 - sig(v(shut)))
+bpulled 0 pulled i = 10u * (1 + tanh(min(v(pull) - v(vdd) / 2, v(pull) - 0.4) / 20m))
++ * (1 - tanh((v(pulled) - 1) / 50m)) / 4
+cpulled pulled 0 0.1p
+btimer 0 timer i = 31.25n * sig(v(pulled)) * (1 - tanh((v(timer) - 1) / 50m)) / 2
+ctimer timer 0 0.1p
+bring1 ring1_in 0 v = 1 - sig(v(ring3)) * sig(v(open)) * (1 - sig(v(timer)))
 rring1 ring1_in ring1 1k
 cring1 ring1 0 7.6p
 bring2 ring2_in 0 v = 1 - sig(v(ring1))
@@ -49,12 +53,13 @@ rclk clk_s clk 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(bias_on) v(pull) v(clk)
-tran 1n 10.2u 0 50n
+save v(vdd) v(bias_on) v(pull) v(clk) v(wide)
+tran 1n 12u 0 50n
 let supply = v(vdd)
 let qualifier = v(bias_on)
 let pull = v(pull)
 let clock = v(clk)
-wrdata wake_gates.dat supply qualifier pull clock
+let window = v(wide)
+wrdata wake_gates.dat supply qualifier pull clock window
 .endc
 .end

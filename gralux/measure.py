@@ -134,11 +134,12 @@ def late_light(time, offset, light, until, band=10e-3, restart=None, after=()):
     return figures
 
 
-def power_on(time, supply, qualifier, pull, clock=None, floor=0.2):
+def power_on(time, supply, qualifier, pull, clock=None, floor=0.2, wide=None):
     """Figures of a supply ramp: the qualifier's release and the pull pulses and clock edges around it.
 
     A signal is high above half the supply at that instant. Below `floor` volts of supply no gate
-    switches, so no edge is counted there. The release is the qualifier's last rise.
+    switches, so no edge is counted there. The release is the qualifier's last rise. With `wide`, the
+    clock edges from the first pull after the release on which wide is still high are counted too.
     """
     time = np.asarray(time, dtype=float)
     supply = np.asarray(supply, dtype=float)
@@ -162,9 +163,15 @@ def power_on(time, supply, qualifier, pull, clock=None, floor=0.2):
         "pull_delay": None,
         "reset_clocks": None if clock is None else int(np.count_nonzero(rises(clock) < release)),
     }
+    figures["window_edges"] = None
     if after.size:
         figures["pull_v"] = float(supply[after[0]])
         figures["pull_delay"] = float(time[after[0]] - time[release])
+        if clock is not None and wide is not None:
+            window = (np.asarray(wide, dtype=float) > supply / 2) & live
+            edges = rises(clock)
+            edges = edges[edges >= after[0]]
+            figures["window_edges"] = int(np.count_nonzero(window[edges]))
     return figures
 
 
@@ -179,6 +186,24 @@ def window_mean(time, values, start, stop):
 def gear_step(time, offset, edge, before=50e-9, after=(100e-9, 200e-9)):
     """Output step at the gear change: mean after the edge less mean just before it."""
     return window_mean(time, offset, edge + after[0], edge + after[1]) - window_mean(time, offset, edge - before, edge)
+
+
+SPICE_SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+
+
+def spice_number(text):
+    """A number as a SPICE deck writes it (30u, 1.5meg, 2e-6), for times that a bench takes as parameters."""
+    body = text.strip().lower()
+    for suffix in sorted(SPICE_SCALE, key=len, reverse=True):
+        if body.endswith(suffix):
+            try:
+                return float(body[: -len(suffix)]) * SPICE_SCALE[suffix]
+            except ValueError:
+                break
+    try:
+        return float(body)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a number: {text!r}") from None
 
 
 def _waveform(args):
@@ -213,7 +238,7 @@ def _print_power_on(time, columns, args):
     if missing:
         raise MeasureError(f"columns {', '.join(missing)} are needed")
     figures = power_on(time, columns["supply"], columns["qualifier"], columns["pull"], columns.get("clock"),
-                       args.floor)
+                       args.floor, columns.get("window"))
     print(f"qualifier_rises = {figures['qualifier_rises']}")
     if figures["reset_clocks"] is not None:
         print(f"reset_clocks = {figures['reset_clocks']}")
@@ -223,6 +248,8 @@ def _print_power_on(time, columns, args):
         raise MeasureError("no pull pulse after the release")
     print(f"pull_v = {figures['pull_v']:.4f}")
     print(f"pull_delay_ns = {figures['pull_delay'] * 1e9:.2f}")
+    if figures["window_edges"] is not None:
+        print(f"window_edges = {figures['window_edges']}")
 
 
 def main(argv=None):
@@ -236,8 +263,10 @@ def main(argv=None):
     link.add_argument("--period", type=float, default=1e-9)
     wake = sub.add_parser("wake")
     wake.add_argument("file")
-    wake.add_argument("--enable", type=float, required=True)
-    wake.add_argument("--until", type=float, required=True)
+    wake.add_argument("--enable", type=spice_number, required=True)
+    record = wake.add_mutually_exclusive_group(required=True)
+    record.add_argument("--until", type=spice_number, help="end of the record")
+    record.add_argument("--span", type=spice_number, help="end of the record, counted from --enable")
     wake.add_argument("--band", type=float, default=10e-3)
     late = sub.add_parser("late")
     late.add_argument("file")
@@ -266,7 +295,8 @@ def main(argv=None):
         elif args.command == "late":
             _print_late(time, differential, columns, args)
         else:
-            print(f"wake_us = {wake_time(time, differential, args.enable, args.band, args.until) * 1e6:.4f}")
+            until = args.until if args.until is not None else args.enable + args.span
+            print(f"wake_us = {wake_time(time, differential, args.enable, args.band, until) * 1e6:.4f}")
             if "wide" in columns:
                 edge = falling_edge(time, columns["wide"], float(columns["wide"].max()) / 2)
                 print(f"wide_fall_us = {edge * 1e6:.4f}")

@@ -2,6 +2,8 @@
 
 module gralux_wake #(
     parameter int WIDE_CYCLES  = 64,
+    parameter int FIRST_CYCLES = 512,
+    parameter int HOLD_EDGES   = 32,
     parameter int PULL_CYCLES  = 5,
     parameter int DIODE_CYCLES = 8
 ) (
@@ -16,43 +18,51 @@ module gralux_wake #(
     output logic diode
 );
 
-    logic       reset_async_n;
-    logic       gated_clk;
-    logic [1:0] enable_sync;
-    logic       reset_sync_n;
-    logic       ready_clear;
-    logic       restart_held;
-    logic [1:0] restart_sync;
-    logic       request;
-    logic [6:0] count;
-    logic       count_done;
-    logic       pull_phase;
-    logic       diode_phase;
+    localparam int COUNT_BITS = $clog2(FIRST_CYCLES + 1);
+    localparam int HOLD_BITS  = $clog2(HOLD_EDGES + 1);
 
-    // The preset must end before the gear change, or diode would outlast wide, and the
-    // count must fit its seven bits.
+    logic                  run_async_n;
+    logic                  reset_async_n;
+    logic                  gated_clk;
+    logic [1:0]            enable_sync;
+    logic                  reset_sync_n;
+    logic [1:0]            bias_sync;
+    logic [HOLD_BITS-1:0]  hold_count;
+    logic                  hold_done;
+    logic                  long_window;
+    logic                  ready_clear;
+    logic                  restart_held;
+    logic [1:0]            restart_sync;
+    logic                  request;
+    logic [COUNT_BITS-1:0] count;
+    logic                  count_done;
+    logic                  pull_phase;
+    logic                  diode_phase;
+
+    // The preset must end before the gear change, or diode would outlast wide.
     if (PULL_CYCLES < 1 || DIODE_CYCLES < 1 || PULL_CYCLES + DIODE_CYCLES >= WIDE_CYCLES
-        || WIDE_CYCLES > 128)
-        $error("gralux_wake: PULL_CYCLES + DIODE_CYCLES must be below WIDE_CYCLES, at most 128");
+        || FIRST_CYCLES < WIDE_CYCLES || FIRST_CYCLES > 1024 || HOLD_EDGES < 1)
+        $error("gralux_wake: PULL_CYCLES + DIODE_CYCLES must be below WIDE_CYCLES, FIRST_CYCLES from WIDE_CYCLES to 1024, HOLD_EDGES at least 1");
 
     // reset and enable synchroniser
     // Dropping en or bias_ok resets the block at once, and the last of rst_n, en
     // and bias_ok to rise releases the reset through the same two flops, so no
     // wide window starts before the bias runs.
-    assign reset_async_n = rst_n & en & bias_ok;
+    assign run_async_n   = rst_n & en;
+    assign reset_async_n = run_async_n & bias_ok;
 
     // clock gate
-    // The clock stops while the block is held in reset, because its tree alone draws about
-    // 35 uA at 50 MHz, more than the power-down budget. A restart set in reset is cleared on
-    // the first edge after the release, while reset_sync_n is still low. The flow takes the
-    // kit's integrated clock gate, so that the clock tree is built after it.
+    // The clock stops with rst_n or en low, because its tree alone draws about 35 uA at
+    // 50 MHz, more than the power-down budget. It keeps running while bias_ok alone holds
+    // the reset, so that the length of the hold can be counted. The flow takes the kit's
+    // integrated clock gate, so that the clock tree is built after it.
 `ifdef SYNTHESIS
-    OPENROAD_CLKGATE clock_gate (.CK(clk), .E(reset_async_n), .GCK(gated_clk));
+    OPENROAD_CLKGATE clock_gate (.CK(clk), .E(run_async_n), .GCK(gated_clk));
 `else
     logic clock_enable;
 
     always_latch begin
-        if (!clk) clock_enable <= reset_async_n;
+        if (!clk) clock_enable <= run_async_n;
     end
 
     assign gated_clk = clk & clock_enable;
@@ -65,12 +75,35 @@ module gralux_wake #(
 
     assign reset_sync_n = enable_sync[1];
 
+    // supply hold length
+    // A bias_ok hold of HOLD_EDGES edges or more is a power-up or a brown-out, not an en
+    // wake, and the supply may still be ramping when it ends. The flag it sets survives
+    // the release and lengthens the next window to FIRST_CYCLES. It is cleared when that
+    // window ends, when a restart is taken, and with rst_n or en low.
+    always_ff @(posedge gated_clk or negedge run_async_n) begin
+        if (!run_async_n) bias_sync <= 2'b00;
+        else              bias_sync <= {bias_sync[0], bias_ok};
+    end
+
+    assign hold_done = (hold_count == HOLD_BITS'(HOLD_EDGES));
+
+    always_ff @(posedge gated_clk or negedge run_async_n) begin
+        if (!run_async_n) hold_count <= '0;
+        else              hold_count <= bias_sync[1] ? '0 : hold_count + HOLD_BITS'(!hold_done);
+    end
+
+    always_ff @(posedge gated_clk or negedge run_async_n) begin
+        if (!run_async_n) long_window <= 1'b0;
+        else              long_window <= hold_done | (long_window & ~request & ~(wide & count_done));
+    end
+
     // restart capture
     // A pulse shorter than a clock period sets this flop asynchronously. It is
     // cleared by the clock once the counter has taken the synchronised request,
-    // and on the first edge after the reset releases, since the gated clock has
-    // no edge while the reset is held. A restart therefore counts only if it is
-    // still high on the edge that releases the reset.
+    // and by every edge while reset_sync_n is low. The clock has no edge with rst_n
+    // or en low, so a pulse there stays captured until the first edge after they
+    // rise, which still falls inside the release. A restart therefore counts only
+    // if it is still high on the edge that releases the reset.
     always_ff @(posedge gated_clk or posedge restart) begin
         if (restart) restart_held <= 1'b1;
         else         restart_held <= restart_held & ~request & reset_sync_n;
@@ -87,14 +120,15 @@ module gralux_wake #(
     // gear counter
     // Next-state terms are written as logic rather than nested ifs, so that an
     // unknown request reaches the outputs in simulation instead of being dropped.
-    assign count_done = (count == 7'(WIDE_CYCLES - 1));
+    assign count_done = long_window ? (count == COUNT_BITS'(FIRST_CYCLES - 1))
+                                    : (count == COUNT_BITS'(WIDE_CYCLES - 1));
 
     always_ff @(posedge gated_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
             count <= '0;
             wide  <= 1'b1;
         end else begin
-            count <= request ? 7'd0 : (wide ? count + 7'd1 : count);
+            count <= request ? '0 : (wide ? count + 1'b1 : count);
             wide  <= request | (wide & ~count_done);
         end
     end
@@ -104,9 +138,9 @@ module gralux_wake #(
     // edge after the counter starts from zero. Both stay low while a restart
     // request holds the counter at zero. A request cuts a preset short, but the
     // preset that follows it is always whole.
-    assign pull_phase  = wide & ~request & (count < 7'(PULL_CYCLES));
-    assign diode_phase = wide & ~request & (count >= 7'(PULL_CYCLES))
-                         & (count < 7'(PULL_CYCLES + DIODE_CYCLES));
+    assign pull_phase  = wide & ~request & (count < COUNT_BITS'(PULL_CYCLES));
+    assign diode_phase = wide & ~request & (count >= COUNT_BITS'(PULL_CYCLES))
+                         & (count < COUNT_BITS'(PULL_CYCLES + DIODE_CYCLES));
 
     always_ff @(posedge gated_clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin

@@ -1,5 +1,6 @@
 .subckt gralux_afe vdd vss pd en wide pull diode bias_on outp outn tia fb ref fb_ref vc vci
-xbias vdd vss en enb vbn vrep bias_on gralux_bias
+xbias vdd vss en enb vbn vrep kick gralux_bias
+xsupervisor vdd vss enb vbn kick bias_on gralux_supervisor
 xcore vdd vss pd tia fb ref fb_ref enb vsink vrep gralux_core
 
 * equaliser inputs crossed so that light drives outp up

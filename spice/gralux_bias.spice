@@ -1,4 +1,4 @@
-.subckt gralux_bias vdd vss en enb vbn vrep bias_on
+.subckt gralux_bias vdd vss en enb vbn vrep kick
 
 * enable inverter
 XMP7 enb en vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives about 0.5 pf of switch gates in about 1 ns
@@ -18,31 +18,6 @@ XMP6 kick vss vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=15 nf=1 ad=0.1218 as=0.12
 XMN8 kick ngate vss vss sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ quarter of xmn1, 5 ua, at least 3x the load
 XMN9 pgate kick kick_foot vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 30 to 90 ua kick, keeps the overshoot under 2x
 XMN10 kick_foot en vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ blocks the kick path while en is low
-
-* supply qualifier
-* bias_on rises only once the reference runs and the supply is above 1.9 times vbn, the bias units' own
-* gate voltage (1.40 to 1.57 V over the corners). The sequencer is held in reset until then, because a
-* window that starts early in a supply ramp leaves the offset loop off its operating point.
-XMP13 divider_top enb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ divider switch, open in power-down so the tap rests at vss, long for low leakage
-XR5 divider_top divider_upper vss sky130_fd_pr__res_high_po w=0.69 l=30 $ shorted once the supply is good, 55 to 70 mV of hysteresis
-XR3 divider_upper tap vss sky130_fd_pr__res_high_po w=0.69 l=259 $ with xr5 and xr4, tap is vdd / 1.9 while the supply is low, about 5 ua
-XR4 tap vss vss sky130_fd_pr__res_high_po w=0.69 l=320 $ lower leg, same width as xr3 so the ratio holds over corners
-XMP14 divider_upper supply_low divider_top vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ hysteresis switch across xr5
-XMN13 compare_diode tap compare_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ compares tap with vbn, lvt so the tail keeps some drain voltage
-XMN14 supply_good vbn compare_tail vss sky130_fd_pr__nfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmn13
-XMN15 compare_tail vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a bias unit, so the pair has no tail while the reference is off
-XMP15 compare_diode compare_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror load, lvt for headroom at sf_cold near 1.45 V
-XMP16 supply_good compare_diode vdd vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches xmp15
-XMN16 reference_off vbn vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half a bias unit, pulls reference_off low once the reference runs
-XR6 vdd reference_off vss sky130_fd_pr__res_high_po w=0.35 l=500 $ about 500 kohm, still pulls up at a few tenths of a volt of supply where a long pmos does not
-XMN17 supply_good reference_off vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds supply_good low while the reference is off, when the pair has no tail
-XMP17 supply_low supply_good vdd vdd sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter
-XMN18 supply_low supply_good vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inverter, wider than minimum for a lower threshold at low supply
-XMP19 nor_mid supply_low vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nor of kick and supply_low, stacked pair at twice the width
-XMP12 bias_on kick nor_mid vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ nor
-XMN12 bias_on kick vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor, wider than minimum for a lower threshold at low supply
-XMN19 bias_on supply_low vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ nor, matches xmn12
-XCB bias_on vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, holds bias_on low against its coupling to vdd below about 0.5 V on a slow ramp
 
 * unit mirror
 XMP3 vbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16 L=2 nf=1 m=5 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 5x xmp1, 100 ua
@@ -68,10 +43,6 @@ Cw2 ngate vss 2f $ short local net
 Cw3 vbn vss 10f $ diode to block edge
 Cw4 vrep vss 5f $ diode to block edge
 Cw5 enb vss 8f $ to block edge
-Cw6 kick vss 2f $ short local net
-Cw7 tap vss 5f $ divider to the pair
-Cw8 supply_good vss 2f $ short local net
-Cw9 reference_off vss 2f $ short local net
-Cw10 bias_on vss 10f $ to block edge
+Cw6 kick vss 4f $ to block edge, for the supervisor
 
 .ends

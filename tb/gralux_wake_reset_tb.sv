@@ -116,6 +116,15 @@ module gralux_wake_reset_tb;
         #9.0 bias_ok = 1'b1;
         repeat (100) @(posedge clk);
 
+        // bias lost long enough for a first window, with a restart inside it
+        #6.0 bias_ok = 1'b0;
+        #0.01 sample("bias_ok fell");
+        repeat (50) @(posedge clk);
+        #7.0 bias_ok = 1'b1;
+        repeat (100) @(posedge clk);
+        #3.0 pulse_restart(8.0);
+        repeat (100) @(posedge clk);
+
         sampling = 1'b0;
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -1,12 +1,15 @@
 `timescale 1ns / 1ps
 
-module gralux_wake_tb;
+module gralux_wake_tb #(
+    parameter int FIRST_CYCLES = 512,
+    parameter int HOLD_EDGES   = 32
+);
 
     localparam int  WIDE_CYCLES  = 64;
     localparam int  PULL_CYCLES  = 5;
     localparam int  DIODE_CYCLES = 8;
     localparam real CLOCK_PERIOD = 20.0;
-    localparam int  EDGE_LIMIT   = 400;
+    localparam int  EDGE_LIMIT   = FIRST_CYCLES + 100;
 
     // rising clock edges from an event to the fall of wide
     // The first edge after the event is edge 1. A restart costs three edges more
@@ -16,6 +19,7 @@ module gralux_wake_tb;
     localparam int RESTART_RISE_EDGES = 3;
     localparam int RESTART_EDGES      = WIDE_CYCLES + 5;
     localparam int HELD_EDGES         = WIDE_CYCLES + 3;
+    localparam int FIRST_EDGES        = FIRST_CYCLES + 2;
 
     // rising clock edge on which pull rises, counted as above
     // Pull rises on the first edge that counts, WIDE_CYCLES - 1 edges before wide
@@ -98,6 +102,8 @@ module gralux_wake_tb;
 
     gralux_wake #(
         .WIDE_CYCLES (WIDE_CYCLES),
+        .FIRST_CYCLES(FIRST_CYCLES),
+        .HOLD_EDGES  (HOLD_EDGES),
         .PULL_CYCLES (PULL_CYCLES),
         .DIODE_CYCLES(DIODE_CYCLES)
     ) dut (
@@ -483,6 +489,173 @@ module gralux_wake_tb;
         check_preset($sformatf("%s, bias_ok rise", label), ENABLE_PULL_EDGE);
     endtask
 
+    // rising clock edges from a bias_ok rise to the fall of wide
+    function automatic int bias_release_edges(input int low_edges);
+        if (low_edges >= HOLD_EDGES) return FIRST_EDGES;
+        return ENABLE_EDGES;
+    endfunction
+
+    // bias_ok low for `low_edges` rising edges with rst_n and en high, with the clock running
+    task automatic hold_bias(input string label, input int low_edges, output int start_edge);
+        @(posedge clk);
+        #5.0;
+        bias_ok = 1'b0;
+        #0.01;
+        check_reset_state(label);
+        gated_edges    = 0;
+        counting_gated = 1'b1;
+        repeat (low_edges) begin
+            @(posedge clk);
+            #0.1;
+            check_reset_state(label);
+        end
+        counting_gated = 1'b0;
+        if (gated_edges != low_edges)
+            fail($sformatf("%s: %0d gated clock edges in %0d cycles", label, gated_edges, low_edges));
+        #7.0;
+        clear_times();
+        bias_ok = 1'b1;
+        start_edge = edge_count;
+        start_record(start_edge, 1);
+    endtask
+
+    task automatic supply_hold(input int low_edges);
+        int    edges;
+        int    start_edge;
+        string label;
+        label = $sformatf("bias_ok low for %0d edges", low_edges);
+        hold_bias(label, low_edges, start_edge);
+        wait_wide_fall(start_edge, edges);
+        check_fall(label, edges, bias_release_edges(low_edges));
+        check_preset(label, ENABLE_PULL_EDGE);
+        $display("%s: pull on edges %0d to %0d, diode %0d to %0d, wide fell on edge %0d", label,
+                 pull_first, pull_last, diode_first, diode_last, edges);
+    endtask
+
+    // restart pulse inside the first window after a long hold
+    // Recording starts on the edge where the request is taken, as in restart_in_preset.
+    task automatic restart_in_first_window(input int pulse_edge);
+        int    edges;
+        int    start_edge;
+        string label;
+        label = $sformatf("restart after edge %0d of the first window", pulse_edge);
+        hold_bias(label, 2 * HOLD_EDGES, start_edge);
+        repeat (pulse_edge) @(posedge clk);
+        #7.0;
+        if (wide !== 1'b1) fail($sformatf("%s: wide low at the pulse", label));
+        clear_times();
+        restart = 1'b1;
+        start_edge = edge_count;
+        start_record(start_edge, RESTART_RISE_EDGES);
+        #8.0;
+        restart = 1'b0;
+        wait_wide_fall(start_edge, edges);
+        check_fall(label, edges, RESTART_EDGES);
+        check_preset(label, RESTART_PULL_EDGE);
+        $display("%s: pull on edges %0d to %0d, diode %0d to %0d, wide fell on edge %0d",
+                 label, pull_first, pull_last, diode_first, diode_last, edges);
+    endtask
+
+    // short bias_ok drop inside the first window, which starts it again as a first window
+    task automatic drop_in_first_window(input int drop_edge);
+        int    edges;
+        int    start_edge;
+        string label;
+        label = $sformatf("bias_ok low for 3 edges after edge %0d of the first window", drop_edge);
+        hold_bias(label, 2 * HOLD_EDGES, start_edge);
+        repeat (drop_edge) @(posedge clk);
+        #5.0;
+        bias_ok = 1'b0;
+        repeat (3) @(posedge clk);
+        #6.0;
+        clear_times();
+        bias_ok = 1'b1;
+        start_edge = edge_count;
+        start_record(start_edge, 1);
+        wait_wide_fall(start_edge, edges);
+        check_fall(label, edges, FIRST_EDGES);
+        check_preset(label, ENABLE_PULL_EDGE);
+    endtask
+
+    // en or rst_n dropped during a long hold or in the first window after it
+    task automatic run_dropped(input int which, input bit in_window);
+        int    edges;
+        int    start_edge;
+        string label;
+        if (in_window) label = $sformatf("%s low in the first window", input_name(which));
+        else           label = $sformatf("%s low in a long bias_ok hold", input_name(which));
+        if (in_window) begin
+            hold_bias(label, 2 * HOLD_EDGES, start_edge);
+            repeat (30) @(posedge clk);
+        end else begin
+            @(posedge clk);
+            #5.0;
+            bias_ok = 1'b0;
+            repeat (2 * HOLD_EDGES) @(posedge clk);
+        end
+        #3.0;
+        drive_input(which, 1'b0);
+        #0.01;
+        check_reset_state(label);
+        gated_edges    = 0;
+        counting_gated = 1'b1;
+        repeat (5) @(posedge clk);
+        counting_gated = 1'b0;
+        if (gated_edges != 0)
+            fail($sformatf("%s: %0d gated clock edges in 5 cycles", label, gated_edges));
+        #4.0;
+        clear_times();
+        drive_input(which, 1'b1);
+        if (!in_window) begin
+            repeat (3) @(posedge clk);
+            #6.0;
+            bias_ok = 1'b1;
+        end
+        start_edge = edge_count;
+        start_record(start_edge, 1);
+        wait_wide_fall(start_edge, edges);
+        check_fall(label, edges, ENABLE_EDGES);
+        check_preset(label, ENABLE_PULL_EDGE);
+    endtask
+
+    // rst_n rises with en high and bias_ok still low, as at power-up with both tied high
+    // The bias_ok synchroniser is already low at the rise, so the hold counts two edges
+    // more than after a drop of bias_ok.
+    task automatic power_up(input int low_edges);
+        int    edges;
+        int    start_edge;
+        string label;
+        label = $sformatf("rst_n rise with bias_ok low for %0d edges", low_edges);
+        @(posedge clk);
+        #5.0;
+        rst_n   = 1'b0;
+        bias_ok = 1'b0;
+        #0.01;
+        check_reset_state(label);
+        gated_edges    = 0;
+        counting_gated = 1'b1;
+        repeat (5) @(posedge clk);
+        counting_gated = 1'b0;
+        if (gated_edges != 0)
+            fail($sformatf("%s: %0d gated clock edges with rst_n low", label, gated_edges));
+        #4.0;
+        rst_n = 1'b1;
+        repeat (low_edges) begin
+            @(posedge clk);
+            #0.1;
+            check_reset_state(label);
+        end
+        #7.0;
+        clear_times();
+        bias_ok = 1'b1;
+        start_edge = edge_count;
+        start_record(start_edge, 1);
+        wait_wide_fall(start_edge, edges);
+        check_fall(label, edges, bias_release_edges(low_edges + 2));
+        check_preset(label, ENABLE_PULL_EDGE);
+        $display("%s: wide fell on edge %0d", label, edges);
+    endtask
+
     // the reset inputs by number: 0 en, 1 bias_ok, 2 rst_n
     function automatic string input_name(input int which);
         if (which == 0) return "en";
@@ -747,29 +920,32 @@ module gralux_wake_tb;
             start_edge = edge_count;
             start_record(start_edge, 1);
             wait_wide_fall(start_edge, edges);
-            check_fall($sformatf("%s, then a clean rise", label), edges, ENABLE_EDGES);
+            check_fall($sformatf("%s, then a clean rise", label), edges,
+                       which == 1 ? bias_release_edges(WIDE_CYCLES + 10) : ENABLE_EDGES);
             check_preset($sformatf("%s, then a clean rise", label), ENABLE_PULL_EDGE);
         end
     endtask
 
-    // restart high when en rises, falling `fall_at` ns after the rise
-    // A restart still high on the releasing edge is taken once it ends. One that ends before
-    // that edge is cleared in reset and the wake runs as from en alone.
-    task automatic restart_over_release(input real fall_at);
+    // restart high when en or bias_ok rises, falling `fall_at` ns after the rise
+    // A restart still high on the releasing edge is taken once it ends, and a window it
+    // starts is a normal one. One that ends before that edge is cleared in reset and the
+    // wake runs as from the input alone.
+    task automatic restart_over_release(input int which, input int low_edges, input real fall_at);
         int    edges;
         int    start_edge;
         int    fall_edge;
         bit    taken;
         string label;
-        label = $sformatf("restart high over the en rise, falling %0.1f ns later", fall_at);
-        en = 1'b0;
-        repeat (3) @(posedge clk);
+        label = $sformatf("restart high over the %s rise after %0d edges low, falling %0.1f ns later",
+                          input_name(which), low_edges + 2, fall_at);
+        drive_input(which, 1'b0);
+        repeat (low_edges) @(posedge clk);
         #4.0;
         restart = 1'b1;
         repeat (2) @(posedge clk);
         #5.0;
         clear_times();
-        en = 1'b1;
+        drive_input(which, 1'b1);
         start_edge = edge_count;
         #(fall_at);
         restart = 1'b0;
@@ -793,12 +969,25 @@ module gralux_wake_tb;
         end else begin
             start_record(start_edge, 1);
             wait_wide_fall(start_edge, edges);
-            check_fall(label, edges, ENABLE_EDGES);
+            check_fall(label, edges, which == 1 ? bias_release_edges(low_edges + 2) : ENABLE_EDGES);
             check_preset(label, ENABLE_PULL_EDGE);
         end
         if (taken) $display("%s: restart taken, wide fell on edge %0d after the restart fell", label, edges);
-        else       $display("%s: restart ignored, wide fell on edge %0d after the en rise", label, edges);
+        else       $display("%s: restart ignored, wide fell on edge %0d after the rise", label, edges);
     endtask
+
+    // restart fall times after the rise of en or bias_ok, in ns
+    localparam int RELEASE_FALLS = 5;
+
+    function automatic real release_fall(input int index);
+        case (index)
+            0: return 10.0;
+            1: return 25.0;
+            2: return 38.0;
+            3: return 57.0;
+            default: return 200.0;
+        endcase
+    endfunction
 
     // restart and en both moved while the clock is stopped, restart first
     task automatic restart_in_stopped_reset(input bit level);
@@ -910,15 +1099,7 @@ module gralux_wake_tb;
 
         // bias_ok low holds the block in reset with rst_n and en high
         repeat (10) @(posedge clk);
-        #13.0;
-        bias_ok = 1'b0;
-        #0.01;
-        check_reset_state("bias_ok fell in the narrow gear");
-        repeat (WIDE_CYCLES + 20) begin
-            @(posedge clk);
-            #0.1;
-            check_reset_state("bias_ok low, rst_n and en high");
-        end
+        supply_hold(WIDE_CYCLES + 20);
 
         // wake from bias_ok at several phases
         for (int index = 0; index < PHASES; index++)
@@ -929,6 +1110,33 @@ module gralux_wake_tb;
         bias_drop("bias_ok fell in the diode phase", ENABLE_PULL_EDGE + PULL_CYCLES + 2, 1'b0);
         bias_drop("bias_ok fell in the wide gear", 40, 1'b0);
         bias_drop("bias_ok fell after a restart pulse", 40, 1'b1);
+
+        // bias_ok holds either side of HOLD_EDGES, a short hold after a first window and a
+        // brown-out in the narrow gear
+        supply_hold(HOLD_EDGES - 1);
+        supply_hold(HOLD_EDGES);
+        supply_hold(4);
+        supply_hold(4 * HOLD_EDGES);
+
+        // restart in and after a first window
+        restart_in_first_window(ENABLE_PULL_EDGE + 1);
+        restart_in_first_window(ENABLE_EDGES - RESTART_RISE_EDGES);
+        restart_in_first_window(FIRST_EDGES - RESTART_RISE_EDGES);
+        supply_hold(2 * HOLD_EDGES);
+        restart_pulse(phase_at(2), 8.0, 1'b1);
+        supply_hold(4);
+        drop_in_first_window(40);
+
+        // en and rst_n clear a long hold
+        for (int which = 0; which < 3; which += 2) begin
+            run_dropped(which, 1'b0);
+            run_dropped(which, 1'b1);
+        end
+
+        // rst_n released into a bias_ok hold
+        power_up(HOLD_EDGES - 3);
+        power_up(HOLD_EDGES - 2);
+        power_up(4 * HOLD_EDGES);
 
         // en falls in the wide gear
         en = 1'b0;
@@ -948,11 +1156,16 @@ module gralux_wake_tb;
         rst_n = 1'b0;
         #0.01;
         check_reset_state("rst_n fell in the narrow gear");
+        gated_edges = 0;
+        counting_gated = 1'b1;
         repeat (5) begin
             @(posedge clk);
             #0.1;
             check_reset_state("rst_n low");
         end
+        counting_gated = 1'b0;
+        if (gated_edges != 0)
+            fail($sformatf("%0d gated clock edges in 5 cycles with rst_n low", gated_edges));
         #8.0;
         clear_times();
         rst_n = 1'b1;
@@ -1120,6 +1333,8 @@ module gralux_wake_tb;
             end
 
         // short high pulses on en and bias_ok held low
+        // The last pulse spans a clock edge, so the bias_ok hold counts again from it and
+        // the final rise opens a normal window.
         for (int which = 0; which < 2; which++) begin
             repeat (5) @(posedge clk);
             #3.0;
@@ -1143,12 +1358,12 @@ module gralux_wake_tb;
             chatter(which, 2, 1'b1);
         end
 
-        // restart high while en rises
-        restart_over_release(10.0);
-        restart_over_release(25.0);
-        restart_over_release(38.0);
-        restart_over_release(57.0);
-        restart_over_release(200.0);
+        // restart high while en or bias_ok rises
+        for (int which = 0; which < 2; which++)
+            for (int index = 0; index < RELEASE_FALLS; index++)
+                restart_over_release(which, 3, release_fall(index));
+        for (int index = 0; index < RELEASE_FALLS; index++)
+            restart_over_release(1, 2 * HOLD_EDGES, release_fall(index));
 
         repeat (10) @(posedge clk);
         $display("failures = %0d", failures);
@@ -1156,7 +1371,7 @@ module gralux_wake_tb;
     end
 
     initial begin
-        #1ms;
+        #5ms;
         fail("bench timed out");
         $display("failures = %0d", failures);
         $finish(0);

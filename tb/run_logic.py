@@ -9,9 +9,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "gralux_wake.sv"
 
+# the first window at its default length and at both ends of its range
 BENCHES = [
-    ("gralux_wake_tb", "failures", None),
-    ("gralux_wake_reset_tb", "unknown_outputs", "samples"),
+    ("gralux_wake_tb", "failures", None, {}),
+    ("gralux_wake_tb", "failures", None, {"FIRST_CYCLES": 64}),
+    ("gralux_wake_tb", "failures", None, {"FIRST_CYCLES": 1024}),
+    ("gralux_wake_reset_tb", "unknown_outputs", "samples", {}),
 ]
 
 
@@ -50,22 +53,28 @@ def main():
     out_dir = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
 
-    for bench, name, count_name in BENCHES:
-        image = out_dir / f"{bench}.vvp"
+    totals = {}
+    for bench, name, count_name, parameters in BENCHES:
+        run_name = bench + "".join(f"_{key.lower()}_{value}" for key, value in parameters.items())
+        overrides = [f"-P{bench}.{key}={value}" for key, value in parameters.items()]
+        image = out_dir / f"{run_name}.vvp"
         if image.exists():
             image.unlink()
-        run(["iverilog", "-g2012", "-Wall", "-s", bench, "-o", str(image),
-             str(RTL), str(ROOT / "tb" / f"{bench}.sv")], out_dir / f"{bench}.compile.log")
-        output = run(["vvp", "-n", str(image)], out_dir / f"{bench}.log")
+        run(["iverilog", "-g2012", "-Wall", *overrides, "-s", bench, "-o", str(image),
+             str(RTL), str(ROOT / "tb" / f"{bench}.sv")], out_dir / f"{run_name}.compile.log")
+        output = run(["vvp", "-n", str(image)], out_dir / f"{run_name}.log")
         value = figure(output, name)
 
         # a reset test that sampled nothing proves nothing
         if count_name is not None and figure(output, count_name) < 1:
-            fail(f"{bench} took no samples")
+            fail(f"{run_name} took no samples")
 
         for line in output.splitlines():
             if line.startswith(("FAIL", "UNKNOWN")):
-                print(f"{bench}: {line}", file=sys.stderr)
+                print(f"{run_name}: {line}", file=sys.stderr)
+        totals[name] = totals.get(name, 0) + value
+
+    for name, value in totals.items():
         print(f"{name} = {value}")
 
 

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from gralux.measure import (MeasureError, eye, falling_edge, gear_step, late_light, main, power_on,
-                            read_wrdata, rising_edge, wake_time)
+                            read_wrdata, rising_edge, spice_number, wake_time)
 from gralux.stimulus import prbs7
 
 PERIOD = 1e-9
@@ -234,6 +234,16 @@ def test_power_on_counts_clock_edges_in_reset():
     assert power_on(time, supply, qualifier, pull, clock)["reset_clocks"] == 25
 
 
+def test_power_on_counts_the_window_edges_after_the_first_pull():
+    time, supply, qualifier, pull = ramp_record()
+    clock = np.where((time > 7.5e-6) & (time < 9.7e-6) & (np.sin(2 * np.pi * 50e6 * time) > 0), supply, 0.0)
+    short = np.where((time >= 8e-6) & (time < 8e-6 + 64 * 20e-9), supply, 0.0)
+    long = np.where(time >= 8e-6, supply, 0.0)
+    assert power_on(time, supply, qualifier, pull, clock, wide=short)["window_edges"] == 61
+    assert power_on(time, supply, qualifier, pull, clock, wide=long)["window_edges"] == 82
+    assert power_on(time, supply, qualifier, pull, clock)["window_edges"] is None
+
+
 def test_power_on_counts_pulls_before_the_last_release():
     time, supply, qualifier, pull = ramp_record(pulls=(5.1e-6, 5.4e-6, 8.06e-6), early=(5e-6, 5.6e-6))
     figures = power_on(time, supply, qualifier, pull)
@@ -260,3 +270,28 @@ def test_poweron_command_prints_figures_and_fails_without_a_pull(tmp_path, capsy
     rows = "\n".join(f"{t:.6e} {v:.6e} {q:.6e} 0" for t, v, q in zip(time, supply, qualifier))
     write(tmp_path / "quiet.dat", "time supply qualifier pull\n" + rows + "\n")
     assert main(["--dir", str(tmp_path), "poweron", "quiet.dat"]) == 1
+
+
+def test_spice_numbers_take_their_suffix():
+    assert spice_number("30u") == pytest.approx(30e-6)
+    assert spice_number("10U") == pytest.approx(10e-6)
+    assert spice_number("1.5meg") == pytest.approx(1.5e6)
+    assert spice_number("2m") == pytest.approx(2e-3)
+    assert spice_number("4e-6") == pytest.approx(4e-6)
+    for text in ("", "u", "ten", "3x"):
+        with pytest.raises(Exception):
+            spice_number(text)
+
+
+def test_wake_command_counts_from_a_parameter_enable(tmp_path, capsys):
+    time = np.linspace(0, 40e-6, 4001)
+    offset = np.where(time < 31e-6, 0.05, 0.0)
+    rows = np.column_stack([time, offset / 2, -offset / 2])
+    np.savetxt(tmp_path / "poweron.dat", rows, header="time outp outn", comments=" ")
+    assert main(["--dir", str(tmp_path), "wake", "poweron.dat", "--enable", "30u", "--span", "4u"]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(1.0, abs=0.01)
+    assert main(["--dir", str(tmp_path), "wake", "poweron.dat", "--enable", "10u", "--span", "4u"]) == 0
+    assert float(capsys.readouterr().out.split("=")[1]) == pytest.approx(21.0, abs=0.01)
+    with pytest.raises(SystemExit):
+        main(["--dir", str(tmp_path), "wake", "poweron.dat", "--enable", "30u"])
+    assert main(["--dir", str(tmp_path), "wake", "poweron.dat", "--enable", "38u", "--span", "4u"]) == 1
