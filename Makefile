@@ -4,7 +4,7 @@ BUILD := build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps tables stimulus logic flow gates layout layout-png test signoff check plots link sinkrange crossed late-light overload cpu-times clean
+.PHONY: all deps tables stimulus logic flow gates layout layout-png test signoff check plots link sinkrange crossed late-light brownout overload cpu-times clean
 
 all: deps tables stimulus logic flow gates layout
 
@@ -81,16 +81,21 @@ sinkrange: all
 	set -e; for corner in $(CORNERS); do signoff sim signoff/gralux.toml sinkrange --schematic --corner $$corner | head -n 1; done | tee $(BUILD)/sweeps/sinkrange.txt
 
 # recorded run, no gate: the short benches once at the crossed corners, then the offset over 30 seeds and
-# the wake over 10 seeds at 0, 50 and 100 uA at the process corners that skew the offset loop's window
-CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ff_low_hot,ss_high_cold,tt_rc_low,tt_rc_high
-CROSSED_BENCHES := ac noise offset lowcut stability startup startup_ramp power wake wake_ramp poweron supply
+# the wake over 10 seeds at 0, 50 and 100 uA at the process corners that skew the offset loop's window, and
+# the supervisor over 30 seeds there, with low passives where its release is highest, and at sf 1.98 V 85 C
+# with high passives, where it is lowest
+CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ff_low_hot,ss_high_cold,tt_rc_low,tt_rc_high,sf_cold_rc_low,fs_cold_rc_low,sf_high_hot
+CROSSED_BENCHES := ac noise offset lowcut stability startup startup_ramp power wake wake_ramp poweron supply supervisor
 SKEWED := sf_cold,sf_hot,fs_cold,fs_hot
 crossed: all
 	mkdir -p $(BUILD)/crossed
 	signoff sim signoff/crossed/corners.toml $(CROSSED_BENCHES) --corner $(CROSSED) --samples 0 > $(BUILD)/crossed/crossed.txt; \
 	    status=$$?; cat $(BUILD)/crossed/crossed.txt; \
 	    signoff sim signoff/crossed/corners.toml offset wake --corner $(SKEWED) --out $(BUILD)/signoff/crossed.mismatch \
-	    > $(BUILD)/crossed/mismatch.txt || status=1; cat $(BUILD)/crossed/mismatch.txt; exit $$status
+	    > $(BUILD)/crossed/mismatch.txt || status=1; \
+	    signoff sim signoff/crossed/corners.toml supervisor --corner $(SKEWED),sf_cold_rc_low,fs_cold_rc_low,sf_high_hot \
+	    --out $(BUILD)/signoff/crossed.supervisor >> $(BUILD)/crossed/mismatch.txt || status=1; \
+	    cat $(BUILD)/crossed/mismatch.txt; exit $$status
 
 # recorded run, no gate: light after ready, without and with a restart, at tt and the slow narrow-gear corner
 LATE_RUNS := $(BUILD)/signoff/late_light.sim.late_light/spec/late_light
@@ -101,6 +106,13 @@ late-light: deps logic layout
 	    status=$$?; cat $(BUILD)/late_light/late_light.txt; \
 	    for run in $(LATE_RUNS)/*; do cp $$run/late_light.dat $(BUILD)/late_light/$$(basename $$run).dat || status=1; done; \
 	    exit $$status
+
+# recorded run, no gate: the supply down to 1.1 V for 2 us in the narrow gear and back, at three corners
+brownout: deps logic layout
+	mkdir -p $(BUILD)/brownout
+	signoff sim signoff/recorded/brownout.toml brownout --corner tt,ss_cold,ff_hot --samples 0 -j 3 \
+	    > $(BUILD)/brownout/brownout.txt; \
+	    status=$$?; cat $(BUILD)/brownout/brownout.txt; exit $$status
 
 # recorded run, no gate: PRBS7 from 0 to 100 uA, the whole input range, at three corners
 $(BUILD)/stim/overload_prbs7.inc: gralux/stimulus.py $(BUILD)/.deps
@@ -113,7 +125,7 @@ overload: all $(BUILD)/stim/overload_prbs7.inc
 	    status=$$?; cat $(BUILD)/overload/overload.txt; exit $$status
 
 # recorded run, no gate: each bench alone at its rows' corners and samples, timed, for the README
-TIMED_BENCHES := link ac noise wake offset lowcut power stability startup supply startup_ramp wake_ramp poweron wake_gates model logic flow
+TIMED_BENCHES := link ac noise wake offset lowcut power stability startup supply startup_ramp wake_ramp poweron supervisor wake_gates model logic flow
 cpu-times: all
 	mkdir -p $(BUILD)/cpu
 	rm -f $(BUILD)/cpu/times.txt

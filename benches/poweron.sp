@@ -36,13 +36,15 @@ chold held 0 1p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(outp) v(outn) v(held) v(seen)
+* the record runs past the end of the first window, up to 10.24 us after a release at the end of the ramp
+save v(outp) v(outn) v(held) v(seen) v(xrx.wide)
 let start = ramp - 0.5u
-let stop = ramp + 4.2u
+let stop = ramp + 10.5u
 tran 1n $&stop $&start 5n
 let outp = v(outp)
 let outn = v(outn)
-wrdata poweron.dat outp outn
+let wide = v(xrx.wide)
+wrdata poweron.dat outp outn wide
 let release_v = v(held)[length(v(held)) - 1]
 if v(seen)[length(v(seen)) - 1] < 0.5
   let release_v = 0

@@ -516,6 +516,110 @@ resistor's geometry and noise, and the powered-down current were found sound.
      - Updated from the runs.
      - reading
 
+Review of the repaired receiver
+-------------------------------
+
+The landing that mended cases 17 to 19 was run again as it stood, on a clean clone timed with
+``/usr/bin/time -v``, at the crossed corners with low passives over seeds, with 30 us supply ramps, a
+brown-out and the bias block alone over ramps and dips. Cases 17 to 19 held. One serious case failed, and
+the supply path had become worse than before.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 20
+     - fs 1.62 V -40 C with low passives, a 20 us supply ramp with ``en`` tied high, 30 seeds: the
+       qualifier released at 1.575 to 1.618 V with a sigma of 11 mV, so a part at 3 sigma never released
+       the sequencer at the lowest supply. The power-on wake with ``en`` tied high and 50 uA of light was
+       2.60 us at ss 1.98 V -40 C and 2.54 us at tt with high passives for a 10 us ramp, because the
+       release came 0.3 to 0.45 V before the end of the ramp and the narrow gear carried the rest, and a
+       lower threshold would make that worse.
+     - serious
+     - The qualifier is now a supervisor leaf of its own. Its comparator pair and mirror are 8/4 um instead
+       of 4/1 um and its divider ratio is 1.85 instead of 1.9, so the release at mean + 3 sigma lies 37 mV
+       under 1.62 V at fs -40 C with low passives. The sequencer keeps its clock running while the
+       supervisor alone holds it in reset, counts the edges, and after a hold of 32 edges or more makes its
+       next wide window 512 cycles long, which outlasts the rest of a 30 us ramp. An ``en`` wake holds it
+       for under 100 ns and keeps the 64-cycle window, as does ``restart``.
+     - ``supervisor_release`` and ``supervisor_dip`` (30 seeds, five corners), ``poweron_wake`` (10 and
+       30 us ramps, five corners), ``poweron_gates_long`` on the routed gates, the logic bench, and
+       ``make crossed`` (supervisor over 30 seeds at sf and fs with low passives, power-on at the crossed
+       corners)
+   * - 21
+     - Supply to differential output gain 1.94 V/V near 100 MHz at tt (0.77 before the V-to-I grew to
+       800 um) and 3.66 V/V at ss_cold. At tt the eye fell from 516 to 477 mV with 20 mV of 300 MHz ripple
+       and from 495 to 419 mV with a 50 mV supply step during a burst.
+     - serious (a row not met, made worse)
+     - The V-to-I's drain junction and gate overlap carried the supply into the sink mirror's diode. Its
+       drain switch is now a cascode whose gate sits a diode and a resistor drop below vdd and is tied to
+       vdd by 0.8 pF, so the V-to-I's drain follows vdd. The diode's share of the supply at 100 MHz fell
+       from 0.33 to 0.45 to 0.01 to 0.03. The row is still not met, because the replica path does not
+       follow the main TIA above a few MHz. The peak fell at most corners (tt 1.24 V/V) but rose at
+       ss_cold (4.13 V/V), where the old coupling had partly cancelled the replica's error.
+     - ``supply_rejection`` (pending), ``loop_stability``, ``residual_offset_*``
+
+Review of the supervisor and the long first window
+--------------------------------------------------
+
+The supervisor leaf and the sequencer's hold count and long window were read by one reviewer who had no
+part in them, who also ran the supervisor bench over 30 seeds at 14 corners (among them ss, tt and ff at
+1.62 V -40 C with low passives and sf and ff at 85 C with high passives), the routed gates over a ramp at
+two tolerances, the receiver over 10 and 30 us ramps, an ``en`` wake of the bias block with 1 pF on
+``vbn`` over 30 seeds, and the RTL through a sweep of holds, brown-outs and ``restart`` pulses in Icarus.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - P1
+     - The routed gates over a 10 us ramp at ff_hot, clocked for 80 cycles past their first ``pull``: the
+       hold counter jumped (2 to 42, 13 to 6), a synchroniser flop took a 1 with its input at 0 V,
+       ``pull`` rose three times and ``wide`` fell 20 edges after the release. With reltol 1e-4 the same
+       deck counted by one each edge.
+     - serious
+     - The bench's reltol of 1e-3 with steps of up to 50 ns let the flops mis-sample. The step is now held
+       to 2 ns, which counts correctly at ff_hot, and the clock stops at the first ``pull``, where the
+       gates' long-window flag is read.
+     - ``poweron_gates_*`` and ``poweron_gates_long`` (ss_cold and ff_hot)
+   * - P2
+     - The bench's ring clock ran at about 43 MHz, not 50 MHz, and swung to the final supply while the
+       gates' own supply was still ramping.
+     - minor
+     - The ring swings to the ramping supply, and its frequency is stated. The row that counted edges
+       after the first ``pull`` was replaced by the flag.
+     - ``wake_gates``
+   * - P3
+     - The datasheet still gave ``ready`` on edge 66 after every release, the qualifier's old ratio, and a
+       power-on paragraph built on the 64-cycle window. An RTL sweep gives edge 514 (10.28 us) once
+       ``bias_ok`` rises 30 or more edges after ``en`` (32 edges counted, less the two synchroniser
+       edges), and at tt a 10 us ramp gives ``ready`` 8.31 us after the supply reaches 1.8 V.
+     - minor
+     - The wake sequence, the supervisor and the operating conditions were rewritten.
+     - reading
+
+Found sound in the same runs: the release at mean + 3 sigma 1.583 V at fs 1.62 V -40 C with low passives
+and at most 1.562 V (highest seed) at the other cold corners with low passives; the lowest release 1.319 V
+(sf 85 C, high passives); hysteresis 58 to 73 mV; ``bias_on`` at least 1.519 V through the 5 ns dip over
+14 corners and 30 seeds; ``bias_on`` at most 6.1 mV below 1.2 V of supply at five fast-PMOS and hot
+corners; 44 to 143 nA for the bias block and supervisor powered down; an ``en`` wake releasing 38 to
+51 ns after ``en`` (at most 3 edges against the 30 that set the flag); a 30 us ramp to 1.98 V at ff 85 C
+with high passives waking in 0 us, with the window ending about 0.56 us after the ramp at the lowest seed
+by hand; a gear step of -0.60 mV (tt) and -0.45 mV (fs -40 C, low passives) when the long window ends; and
+in the RTL, a ``restart`` inside a hold ignored, a 40-edge brown-out giving the long window and a 20-edge
+one the short, and no sequence that leaves the sequencer stuck. A recovery violation on the first gated
+edge can cost at most one count, because only ``hold_count[0]`` and ``bias_sync[0]`` can change there.
+
 Departures from the plan
 ------------------------
 
@@ -523,9 +627,12 @@ The built design differs from the reviewed plan in these points, which have not 
 
 - The integrator is 75 pF behind 50 Ohm, not 10 pF, so that the narrow OTA runs at 75 nA with a fast
   mirror and the wide gear keeps its phase margin with the 800 um V-to-I that cases 17 and 18 needed.
-- The bias block holds ``bias_on`` low until a supply qualifier (a res_high_po divider against the bias
-  units' gate voltage) finds the supply above 1.42 to 1.59 V, which case 19 needed. The qualifier was not
-  read by a second reviewer.
+- A supply supervisor beside the bias block holds ``bias_on`` low until a res_high_po divider of the
+  supply exceeds the bias units' gate voltage, which case 19 needed. Its release and the sequencer's long
+  first window after a hold were read once (cases P1 to P3). The changes after that reading (the bench's
+  2 ns step and the flag row) have not been read again.
+- The V-to-I's drain switch is a cascode with its gate tied to vdd (case 21). It has not been read by a
+  second reviewer.
 - The V-to-I is undegenerated and its slope follows its current, and the wide crossover reaches about
   7.7 MHz at ff_cold against the 4.5 MHz planned. The sink mirror-gate filter sits near 60 MHz instead,
   and the phase margin is 67 degrees or more in the wide gear at the five corners.

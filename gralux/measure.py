@@ -134,12 +134,12 @@ def late_light(time, offset, light, until, band=10e-3, restart=None, after=()):
     return figures
 
 
-def power_on(time, supply, qualifier, pull, clock=None, floor=0.2, wide=None):
+def power_on(time, supply, qualifier, pull, clock=None, floor=0.2, flag=None):
     """Figures of a supply ramp: the qualifier's release and the pull pulses and clock edges around it.
 
     A signal is high above half the supply at that instant. Below `floor` volts of supply no gate
-    switches, so no edge is counted there. The release is the qualifier's last rise. With `wide`, the
-    clock edges from the first pull after the release on which wide is still high are counted too.
+    switches, so no edge is counted there. The release is the qualifier's last rise. With `flag`, its
+    level at the first pull after the release is read too.
     """
     time = np.asarray(time, dtype=float)
     supply = np.asarray(supply, dtype=float)
@@ -163,15 +163,12 @@ def power_on(time, supply, qualifier, pull, clock=None, floor=0.2, wide=None):
         "pull_delay": None,
         "reset_clocks": None if clock is None else int(np.count_nonzero(rises(clock) < release)),
     }
-    figures["window_edges"] = None
+    figures["flag_at_pull"] = None
     if after.size:
         figures["pull_v"] = float(supply[after[0]])
         figures["pull_delay"] = float(time[after[0]] - time[release])
-        if clock is not None and wide is not None:
-            window = (np.asarray(wide, dtype=float) > supply / 2) & live
-            edges = rises(clock)
-            edges = edges[edges >= after[0]]
-            figures["window_edges"] = int(np.count_nonzero(window[edges]))
+        if flag is not None:
+            figures["flag_at_pull"] = int(float(flag[after[0]]) > supply[after[0]] / 2)
     return figures
 
 
@@ -238,7 +235,7 @@ def _print_power_on(time, columns, args):
     if missing:
         raise MeasureError(f"columns {', '.join(missing)} are needed")
     figures = power_on(time, columns["supply"], columns["qualifier"], columns["pull"], columns.get("clock"),
-                       args.floor, columns.get("window"))
+                       args.floor, columns.get("long"))
     print(f"qualifier_rises = {figures['qualifier_rises']}")
     if figures["reset_clocks"] is not None:
         print(f"reset_clocks = {figures['reset_clocks']}")
@@ -248,8 +245,8 @@ def _print_power_on(time, columns, args):
         raise MeasureError("no pull pulse after the release")
     print(f"pull_v = {figures['pull_v']:.4f}")
     print(f"pull_delay_ns = {figures['pull_delay'] * 1e9:.2f}")
-    if figures["window_edges"] is not None:
-        print(f"window_edges = {figures['window_edges']}")
+    if figures["flag_at_pull"] is not None:
+        print(f"long_window = {figures['flag_at_pull']}")
 
 
 def main(argv=None):

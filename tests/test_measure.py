@@ -234,14 +234,13 @@ def test_power_on_counts_clock_edges_in_reset():
     assert power_on(time, supply, qualifier, pull, clock)["reset_clocks"] == 25
 
 
-def test_power_on_counts_the_window_edges_after_the_first_pull():
+def test_power_on_reads_the_flag_at_the_first_pull():
     time, supply, qualifier, pull = ramp_record()
-    clock = np.where((time > 7.5e-6) & (time < 9.7e-6) & (np.sin(2 * np.pi * 50e6 * time) > 0), supply, 0.0)
-    short = np.where((time >= 8e-6) & (time < 8e-6 + 64 * 20e-9), supply, 0.0)
-    long = np.where(time >= 8e-6, supply, 0.0)
-    assert power_on(time, supply, qualifier, pull, clock, wide=short)["window_edges"] == 61
-    assert power_on(time, supply, qualifier, pull, clock, wide=long)["window_edges"] == 82
-    assert power_on(time, supply, qualifier, pull, clock)["window_edges"] is None
+    set_early = np.where(time >= 7e-6, supply, 0.0)
+    set_late = np.where(time >= 8.2e-6, supply, 0.0)
+    assert power_on(time, supply, qualifier, pull, flag=set_early)["flag_at_pull"] == 1
+    assert power_on(time, supply, qualifier, pull, flag=set_late)["flag_at_pull"] == 0
+    assert power_on(time, supply, qualifier, pull)["flag_at_pull"] is None
 
 
 def test_power_on_counts_pulls_before_the_last_release():

@@ -23,6 +23,7 @@ sequencer.
   gralux_offset: narrow OTA + switched wide OTA on C_I, V-to-I  <-----+
              ^ wide
   gralux_wake (SystemVerilog, d_cosim in ngspice)   gralux_bias: constant-gm reference, start-up
+             ^ bias_ok                               gralux_supervisor: supply release, hysteresis
 ```
 
 ## Results
@@ -134,17 +135,21 @@ nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at several lengths. `pytho
 nfet_01v8_lvt 0.15 8 1e-3` reads them back as a width, g_m, g_m/g_ds and f_T.
 
 `make sinkrange` sweeps the main sink against the V-to-I gate at every corner, on the schematic, and keeps
-the result in `build/sweeps/sinkrange.txt`. `make crossed` runs the short benches once at eight crossed
+the result in `build/sweeps/sinkrange.txt`. `make crossed` runs the short benches once at eleven crossed
 corners (sf and fs at 1.62 V and both temperatures, ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, tt
-with low and with high passives) and keeps the output in `build/crossed/crossed.txt`. It then runs the
-offset bench over 30 seeds and the wake bench over 10 seeds at 0, 50 and 100 uA at the four sf and fs
-corners, where the offset loop's window is skewed, into `build/crossed/mismatch.txt`. `make late-light`
+with low and with high passives, sf and fs at 1.62 V and -40 C with low passives, sf at 1.98 V and 85 C
+with high passives) and keeps the output in `build/crossed/crossed.txt`. It then runs the offset bench over 30 seeds and the wake bench over 10 seeds
+at 0, 50 and 100 uA at the four sf and fs corners, where the offset loop's window is skewed, and the
+supervisor bench over 30 seeds at those, at the two corners with low passives, where its release is
+highest, and at sf 1.98 V 85 C with high passives, where it is lowest, into `build/crossed/mismatch.txt`. `make brownout` takes the supply of a receiver in its narrow
+gear with 50 uA of light down to 1.1 V for 2 us at tt, ss_cold and ff_hot, and keeps the output in
+`build/brownout/brownout.txt`. `make late-light`
 wakes the receiver in the dark, turns on 50 uA of light after `ready` and runs it without and with a
 `restart` pulse at tt and ss_hot. Its configuration, `signoff/recorded/late_light.toml`, stays out of CI
 because the run without a pulse lasts 250 us. It keeps the output in `build/late_light/late_light.txt`
 and the waveforms beside it. `make overload` runs PRBS7 from 0 to 100 uA at tt, ss_cold and ff_hot and keeps the output in
 `build/overload/overload.txt`. `make cpu-times` runs each bench alone at its rows' corners and samples
-under `/usr/bin/time` and keeps the times in `build/cpu/times.txt`. No row judges any of these five, and
+under `/usr/bin/time` and keeps the times in `build/cpu/times.txt`. No row judges any of these six, and
 the datasheet or the README records them.
 
 ## Sign-off cost
@@ -192,7 +197,7 @@ which leaves their figures within 0.1 ns and 0.01 mV.
 
 | Path | Contents |
 |---|---|
-| `spice/` | one leaf block a file, the top levels `gralux_afe` (analog) and `gralux_rx` (with the sequencer) |
+| `spice/` | one leaf block a file (the supply supervisor in `gralux_supervisor`), the top levels `gralux_afe` (analog) and `gralux_rx` (with the sequencer) |
 | `rtl/` | `gralux_wake`, the wake sequencer |
 | `tb/` | the sequencer's self-checking bench and reset test, and their runner |
 | `benches/` | one ngspice deck a bench, the photodiode model, and the model and power command benches with their decks (`benches/model/`, `benches/power/`) |

@@ -62,11 +62,17 @@ offset and wake benches over mismatch at four of them. Figures marked as the mod
   on from enable, the eye is 1360 mV at tt, 1020 mV at ss_cold and 1476 mV at ff_hot with no bit error
   in 254 bits (`make overload`, schematic with the extracted core, no mismatch).
 - Start-up: the supply and `en` may come in either order. The reference starts from a supply ramp with
-  `en` high (0 to vdd in 10 us, every corner) and from an `en` edge. The bias block holds the sequencer in
-  reset until the reference runs and the supply is above a rising threshold, so a part powered up with
-  `en` and `rst_n` tied high and light present acquires by itself (see Bias and supply qualifier). A
-  supply that dips below the falling threshold resets the sequencer, and the receiver acquires again
-  from a fresh preset once it recovers.
+  `en` high (0 to vdd in 10 us, every corner) and from an `en` edge.
+- Power-on: a part powered up with `en` and `rst_n` tied high and light already on acquires by itself.
+  The supervisor holds the sequencer in reset until the supply passes its release (see Bias and supply
+  supervisor), which comes 0.05 to 0.6 V before the end of the ramp. The first wide window after such a
+  hold lasts 512 cycles (10.24 us at 50 MHz), so a ramp from 0 V of up to 30 us ends inside the wide gear,
+  and `ready` rises 10.28 us after the release. Ramps of 10 and 30 us are characterised at every corner.
+- Brown-out: a supply that falls below the supervisor's falling threshold (58 to 73 mV under the release)
+  resets the sequencer at once, and the receiver acquires again from a fresh preset once the supply is
+  back above the release. A dip that lasts 32 clock cycles or more is taken as a power-on, so its window
+  is 512 cycles long and `ready` rises 10.28 us after the release. A 5 ns dip of 50 mV at 1.62 V leaves the
+  supervisor released.
 - Light during the wide gear: the loop acquires whatever average it sees during the wide gear, so the
   light from enable or from a `restart` pulse until `ready` rises must have the payload's average
   current (a balanced preamble or the payload itself). The narrow gear alone cannot acquire a burst, so a
@@ -117,9 +123,12 @@ pfet_01v8_lvt mirror 66/1.5 um, 19 uA tail) joins it while `wide` is high. Its g
 beside an lvt PMOS T-switch, whose middle node is pulled to vss in the narrow gear, and the side on `vc` is
 0.5 um long so that it leaks nothing onto `vc` at hot corners. The integrator drives a pfet_01v8_lvt V-to-I
 of 800/2 um, at the length and about the current density of the wide mirror, so `vc` settles near that
-mirror's gate and the wide OTA stays balanced at every corner and light level. The V-to-I's drain switches
-are wide enough to leave it 0.3 V of drain-source voltage at 100 uA at sf 1.62 V -40 C. An NMOS mirror
-copies the V-to-I current 1:1 into the main sink through a 5 kOhm, 200 fF gate filter. The replica sink
+mirror's gate and the wide OTA stays balanced at every corner and light level. The V-to-I's drain switch is
+also a cascode, whose gate sits a diode drop and a 15.6 kOhm resistor drop below vdd from one bias unit and
+is tied to vdd by 0.8 pF. The V-to-I's drain therefore follows vdd, and its drain junction and gate
+overlap no longer carry the supply into the sink mirror. It leaves the V-to-I 0.22 V of drain-source
+voltage at 100 uA at sf 1.62 V -40 C. An NMOS mirror copies the V-to-I current 1:1 into the main sink
+through a 5 kOhm, 200 fF gate filter. The replica sink
 gate has the same filter. The loop forces the narrow OTA's input to its own offset, so every offset ahead
 of it is removed.
 
@@ -143,23 +152,26 @@ drain switches open) until both phases end. The loop therefore starts within abo
 operating point at every corner, wherever power-down, a supply ramp or the last burst left `vc`, and the
 wide gear only has to correct the light level.
 
-### Bias and supply qualifier
+### Bias and supply supervisor
 
 The constant-gm reference is a beta multiplier with a 3.6 kOhm res_high_po resistor and a start-up node
 (`kick`) that a copy of the reference current pulls low once the loop runs. Every tail in the chain is a
-multiple of its bias unit (25 uA at tt). The supply qualifier compares a res_high_po divider of vdd (a
-ratio of about 1/1.9, 5 uA) with the bias units' own gate voltage (`vbn`) in an lvt pair whose tail is half
-a bias unit, so the comparator has no current until the reference runs. A guard node held up by 500 kOhm
-and pulled down by a copy of the reference keeps the output low while the reference is off, and a 50 fF
-capacitor holds `bias_on` low at a few tenths of a volt of supply. Once the supply is good the top 30 um of
-the divider is shorted, which gives 55 to 70 mV of hysteresis. `bias_on` is high only when `kick` is low and
-the comparator is high. The divider is switched off with `en`, so the qualifier draws nothing in
-power-down.
+multiple of its bias unit (25 uA at tt).
 
-The threshold follows the gate voltage of an NMOS, so it moves with corner, but stays under 1.62 V at every
-corner with a margin of about 30 mV at fs 1.62 V -40 C, its highest. Releases lower than about 1.45 V at tt
-leave part of the ramp to the narrow gear once `wide` falls, which plain runs of the receiver with an ideal
-release while designing put at 1.27 us of wake for a release at 1.45 V and 1.68 us at 1.40 V.
+The supply supervisor (`gralux_supervisor`) holds `bias_on`, the sequencer's `bias_ok`, low until the
+reference runs and the supply is above its release. It compares a res_high_po divider of vdd (a ratio of
+about 1/1.85, 5 uA) with the bias units' own gate voltage (`vbn`) in an lvt pair of 8/4 um devices with an
+8/4 um mirror, whose tail is half a bias unit, so the comparator has no current until the reference runs.
+A guard node held up by 500 kOhm and pulled down by a copy of the reference keeps the output low while the
+reference is off. A 50 fF capacitor and a 500 kOhm resistor hold `bias_on` low below about 0.5 V of
+supply, where the output NOR's PMOS leaks more than its NMOS at fast PMOS hot corners. Once the supply is
+good the top 30 um of the divider is shorted, which gives 58 to 73 mV of hysteresis. `bias_on` is high
+only when `kick` is low and the comparator is high. The divider is switched off with `en`, so the
+supervisor draws nothing in power-down.
+
+The release follows the gate voltage of an NMOS, so it moves with the corner. It is highest at fs 1.62 V
+-40 C with low passives, where vbn is highest, and lowest at sf 85 C. Over 30 mismatch seeds its sigma is
+7 to 8 mV at every corner, set mostly by the reference and the bias units' diode.
 
 ## Characteristics
 
@@ -222,26 +234,31 @@ vdd, and carries 250 nA at ff_hot with the gate at vdd.
 
 ## Crossed corners
 
-`make crossed` runs the short benches once, without mismatch, at eight more corners and keeps the output
+`make crossed` runs the short benches once, without mismatch, at eleven more corners and keeps the output
 in `build/crossed/crossed.txt`. The powered-down column counts the sequencer's routed gates. Every row is
-met there except the supply rejection and the power-on wake at ss 1.98 V -40 C and at tt with high passives
-(see Limits not met). The figures below come from the run of `make crossed` on the design as it stands,
-with the core extracted.
+met there except the supply rejection (see Limits not met). The figures below come from the run of
+`make crossed` on the design as it stands, with the core extracted. The row for sf 1.98 V 85 C with high
+passives was run by the same command on its own, after the corner was added to the target. The release is
+the supervisor bench's, on a 20 us ramp, and the power-on wake is counted from the end of a 10 us or a
+30 us ramp.
 
-| Corner | Bandwidth (MHz) | Transimpedance (dBOhm) | Noise (uA) | Wake (us) | Wake after ramp and `restart` (us) | Power-on wake (us) | Release (V) | Loop phase margin (deg) | Low cut-off (kHz) | Powered down (uA) | Supply gain (V/V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf 1.62 V -40 C | 1115 | 88.6 | 0.176 | 0.49 | 0.47 | 0.00 | 1.47 | 76.7 | 98 | 0.83 | 2.39 |
-| sf 1.62 V 85 C | 950 | 88.1 | 0.196 | 0.57 | 0.46 | 0.00 | 1.42 | 77.2 | 52 | 0.96 | 1.87 |
-| fs 1.62 V -40 C | 1038 | 89.3 | 0.163 | 0.52 | 0.50 | 0.13 | 1.59 | 73.1 | 83 | 0.87 | 2.23 |
-| fs 1.62 V 85 C | 627 | 88.3 | 0.162 | 0.60 | 0.49 | 0.00 | 1.53 | 76.3 | 44 | 2.01 | 1.31 |
-| ff 1.62 V 85 C | 654 | 85.2 | 0.178 | 0.52 | 0.52 | 0.00 | 1.47 | 77.7 | 50 | 2.00 | 1.24 |
-| ss 1.98 V -40 C | 1145 | 92.1 | 0.162 | 0.57 | 0.48 | 2.61 | 1.55 | 74.4 | 103 | 1.53 | 2.77 |
-| tt, passives low | 1056 | 85.9 | 0.198 | 0.48 | 0.50 | 0.00 | 1.54 | 76.0 | 66 | 0.94 | 1.73 |
-| tt, passives high | 962 | 91.3 | 0.165 | 0.64 | 0.47 | 2.54 | 1.47 | 74.1 | 69 | 1.05 | 2.06 |
+| Corner | Bandwidth (MHz) | Transimpedance (dBOhm) | Noise (uA) | Wake (us) | Wake after ramp and `restart` (us) | Power-on wake, 10 us ramp (us) | Power-on wake, 30 us ramp (us) | Release (V) | Loop phase margin (deg) | Low cut-off (kHz) | Powered down (uA) | Supply gain (V/V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf 1.62 V -40 C | 1114 | 88.6 | 0.176 | 0.50 | 0.47 | 0.00 | 0.00 | 1.42 | 77.0 | 96 | 0.85 | 2.39 |
+| sf 1.62 V 85 C | 949 | 88.1 | 0.196 | 0.57 | 0.45 | 0.00 | 0.00 | 1.36 | 78.2 | 53 | 0.99 | 1.15 |
+| fs 1.62 V -40 C | 1037 | 89.4 | 0.163 | 0.54 | 0.50 | 0.00 | 0.00 | 1.53 | 74.5 | 83 | 0.88 | 1.00 |
+| fs 1.62 V 85 C | 626 | 88.3 | 0.164 | 0.61 | 0.49 | 0.00 | 0.00 | 1.48 | 76.8 | 44 | 2.02 | 0.68 |
+| ff 1.62 V 85 C | 653 | 85.2 | 0.180 | 0.55 | 0.52 | 0.00 | 0.00 | 1.42 | 78.2 | 50 | 2.02 | 0.51 |
+| ss 1.98 V -40 C | 1144 | 92.1 | 0.162 | 0.57 | 0.48 | 0.00 | 0.00 | 1.49 | 74.7 | 103 | 1.54 | 3.36 |
+| tt, passives low | 1054 | 85.9 | 0.198 | 0.50 | 0.50 | 0.00 | 0.00 | 1.48 | 77.2 | 67 | 0.96 | 0.87 |
+| tt, passives high | 961 | 91.3 | 0.164 | 0.64 | 0.46 | 0.00 | 0.00 | 1.41 | 75.7 | 70 | 1.07 | 1.62 |
+| sf 1.62 V -40 C, passives low | 1182 | 85.9 | 0.194 | 0.46 | 0.47 | 0.00 | 0.00 | 1.45 | 77.9 | 94 | 0.82 | 1.79 |
+| fs 1.62 V -40 C, passives low | 1091 | 86.5 | 0.181 | 0.50 | 0.50 | 0.09 | 0.00 | 1.56 | 75.5 | 80 | 0.85 | 0.81 |
+| sf 1.98 V 85 C, passives high | 914 | 91.1 | 0.173 | 0.67 | 0.48 | 0.00 | 0.00 | 1.33 | 77.4 | 63 | 1.26 | 2.02 |
 
-The thinnest margins are the bandwidth at fs 1.62 V 85 C (627 MHz) and the power-on wake at the two
-corners where the qualifier releases far below the final supply. The release is the supply at the
-sequencer's first `pull` after a 10 us ramp with `en` tied high.
+The thinnest margins are the bandwidth at fs 1.62 V 85 C (626 MHz) and, at sf 1.98 V 85 C with high
+passives, the long window after a 30 us ramp, which ends 0.45 us after the ramp. The supervisor releases
+lowest there (1.33 V), so the most of the ramp is left when the window starts.
 
 The same run holds the offset loop's window with mismatch at the four corners that skew it. The offset is
 given as mean - 3 sigma to mean + 3 sigma over 30 seeds, narrow gear, and the wake as the worst of 10
@@ -249,14 +266,32 @@ seeds, with DC light.
 
 | Corner | Offset, dark (mV) | Offset, 50 uA (mV) | Offset, 100 uA (mV) | Wake, dark (us) | Wake, 50 uA (us) | Wake, 100 uA (us) |
 |---|---|---|---|---|---|---|
-| sf 1.62 V -40 C | -3.4 to 5.0 | -2.9 to 5.8 | -2.5 to 6.6 | 0.69 | 0.53 | 0.61 |
-| sf 1.62 V 85 C | -3.7 to 5.6 | -3.3 to 6.0 | -3.0 to 6.3 | 0.77 | 0.63 | 0.61 |
-| fs 1.62 V -40 C | -3.4 to 4.9 | -3.0 to 5.3 | -2.7 to 5.6 | 0.73 | 0.56 | 0.62 |
-| fs 1.62 V 85 C | -4.2 to 4.6 | -2.9 to 6.1 | -2.5 to 6.6 | 0.91 | 0.66 | 0.66 |
+| sf 1.62 V -40 C | -2.1 to 4.1 | -1.5 to 4.8 | -1.1 to 5.9 | 0.69 | 0.55 | 0.66 |
+| sf 1.62 V 85 C | -2.1 to 4.4 | -1.7 to 4.9 | -1.4 to 5.2 | 0.78 | 0.64 | 0.62 |
+| fs 1.62 V -40 C | -2.1 to 4.0 | -1.7 to 4.4 | -1.4 to 4.7 | 0.75 | 0.58 | 0.69 |
+| fs 1.62 V 85 C | -2.7 to 3.7 | -1.4 to 5.0 | -1.4 to 5.9 | 0.90 | 0.67 | 0.67 |
 
 With 100 uA of light at sf 1.62 V -40 C, `vc` sits at 0.80 V, about 0.1 V above the narrow pair's common
 source, and in the dark at fs 1.62 V 85 C it sits 0.24 V below vdd, where the switches on `vc` leak under
 1 nA.
+
+The same run holds the supervisor over 30 seeds at those four corners, at sf and fs 1.62 V -40 C with low
+passives, where its release is highest, and at sf 1.98 V 85 C with high passives, where it is lowest (run
+on its own as above). The release is read on a 20 us ramp with `en` high, the falling threshold on a 10 us
+fall, and the dip is 5 ns from 1.62 to 1.57 V.
+
+| Corner | Release, mean (V) | Sigma (mV) | Release, mean + 3 sigma (V) | Falling threshold, mean (V) | Hysteresis (mV) | Lowest `bias_on` in the dip (V) |
+|---|---|---|---|---|---|---|
+| sf 1.62 V -40 C | 1.421 | 7.7 | 1.444 | 1.362 | 58 to 60 | 1.53 |
+| sf 1.62 V 85 C | 1.365 | 8.1 | 1.390 | 1.306 | 58 to 60 | 1.53 |
+| fs 1.62 V -40 C | 1.532 | 7.1 | 1.553 | 1.458 | 73 to 75 | 1.54 |
+| fs 1.62 V 85 C | 1.480 | 7.4 | 1.502 | 1.414 | 66 to 68 | 1.54 |
+| sf 1.62 V -40 C, passives low | 1.451 | 7.9 | 1.474 | 1.393 | 57 to 60 | 1.52 |
+| fs 1.62 V -40 C, passives low | 1.562 | 7.2 | 1.583 | 1.489 | 72 to 74 | 1.53 |
+| sf 1.98 V 85 C, passives high | 1.334 | 7.9 | 1.358 | 1.273 | 60 to 63 | 1.54 |
+
+The highest release at mean + 3 sigma, 1.583 V at fs 1.62 V -40 C with low passives, lies 37 mV under the
+lowest supply.
 
 ## Link model
 
@@ -299,16 +334,25 @@ the eye by 74% at tt (a `signoff sim` of the patched copy), which the agreement 
 `gralux_wake` holds itself in reset while `rst_n`, `en` or `bias_ok` is low, and releases through two
 synchroniser flops. From the release, or from a `restart` request, it raises `pull` for 5 cycles, then
 `diode` for 8 cycles, and keeps `wide` high for 64 cycles in all. `ready` rises when `wide` falls.
-`bias_ok` is the bias block's `bias_on`, which rises once the reference runs and the supply is above
-the qualifier's threshold, so no window starts before both are within their operating range. The counts are the parameters `PULL_CYCLES`, `DIODE_CYCLES` and `WIDE_CYCLES`.
+`bias_ok` is the supervisor's `bias_on`, which rises once the reference runs and the supply is above
+the release, so no window starts before both are within their operating range.
 
-| Output | After the last rise of `rst_n`, `en` and `bias_ok` | After a `restart` pulse |
-|---|---|---|
-| `ready` | low at once | low at once |
-| `pull` | high on clock edges 3 to 7 | high on edges 6 to 10 |
-| `diode` | high on edges 8 to 15 | high on edges 11 to 18 |
-| `wide` | high at once, low on edge 66 (1.32 us at 50 MHz) | high on edge 3, low on edge 69 (1.38 us) |
-| `ready` | high on edge 66 | high on edge 69 |
+The supervisor releases while a supply ramp is still rising, so the sequencer also measures how long it
+was held. Its clock runs while `bias_ok` alone holds the reset (`rst_n` and `en` high), and it counts
+those edges through a synchroniser of `bias_ok`. A hold of 32 edges or more (640 ns at 50 MHz) is a
+power-on or a brown-out, and the window that follows it keeps `wide` high for 512 cycles (10.24 us), long
+enough for the rest of a 30 us ramp. An `en` wake holds the sequencer for under 100 ns and gets the
+64-cycle window. A `restart` always starts a 64-cycle window and ends a long one, and `en` or `rst_n` low
+clears the measurement. The counts are the parameters `PULL_CYCLES`, `DIODE_CYCLES`, `WIDE_CYCLES`,
+`FIRST_CYCLES` and `HOLD_EDGES`.
+
+| Output | After the last rise of `rst_n`, `en` and `bias_ok` | After a `bias_ok` hold of 32 edges or more | After a `restart` pulse |
+|---|---|---|---|
+| `ready` | low at once | low at once | low at once |
+| `pull` | high on clock edges 3 to 7 | high on edges 3 to 7 | high on edges 6 to 10 |
+| `diode` | high on edges 8 to 15 | high on edges 8 to 15 | high on edges 11 to 18 |
+| `wide` | high at once, low on edge 66 (1.32 us at 50 MHz) | high at once, low on edge 514 (10.28 us) | high on edge 3, low on edge 69 (1.38 us) |
+| `ready` | high on edge 66 | high on edge 514 | high on edge 69 |
 
 Edge 1 is the first rising clock edge after the event. The `restart` column holds for a pulse that
 covers at most two rising edges. After a longer pulse `wide` falls on the 67th edge after the pulse ends.
@@ -322,7 +366,8 @@ request. The self-checking testbench (`tb/gralux_wake_tb.sv`) holds the sequence
 also stops the clock at either level in every phase, pulses `en`, `bias_ok` and `rst_n` for 0.2 to 8 ns
 around clock edges, and holds `restart` across the release. The reset test fails on any unknown output.
 
-The sequencer gates its own clock while it is held in reset, so `clk` may keep running in power-down.
+The sequencer gates its own clock while `rst_n` or `en` is low, so `clk` may keep running in power-down.
+While the supervisor alone holds it, its clock runs, and the sequencer draws its counting current.
 The flow maps the gate to the kit's integrated clock gate (`sky130_fd_sc_hd__dlclkp_1`), which `clk`
 drives alone, and builds the clock tree after it.
 
@@ -369,10 +414,13 @@ to 11.0 mV (|mean| + 3 sigma over 30 mismatch seeds at tt) against 20 mV. The ex
 
 ## Limits not met
 
-The supply rejection row (at most 0.5 V/V from 10 kHz to 1 GHz, a project row) is not met: 3.60 V/V at
-ss_cold near 1 GHz. Up to about 100 MHz the gain stays near 0.5 V/V. Above that the main TIA
-output follows vdd through its PMOS source and n-well while the photodiode holds its input, and no
-passive network on the replica side tracks that over corners. These attempts were run with `signoff sim` at a few corners and recorded. The last two were run with the first offset loop, before its V-to-I changed.
+The supply rejection row (at most 0.5 V/V from 10 kHz to 1 GHz, a project row) is not met: SUPPLY_WORST V/V at
+ss_cold near 1 GHz. At 10 MHz the gain is 0.35 to 0.72 V/V over the corners. Above a few MHz the main TIA
+output follows vdd through its PMOS source and n-well, by about 0.30 up to 100 MHz and by 0.57 (tt) to
+0.86 (ss_cold) near 1 GHz, while the photodiode holds its input, and the replica path, behind the
+equaliser's 2 MHz low-pass and without the photodiode's capacitance on its input, does not follow. These
+attempts were run with `signoff sim` at a few corners and recorded. The first five were run before the
+V-to-I's cascode, the first three of them with the first offset loop.
 
 | Attempt | Result |
 |---|---|
@@ -381,15 +429,9 @@ passive network on the replica side tracks that over corners. These attempts wer
 | a 1 pF, 0.7 kOhm branch from the filter node to vdd | 1.5 and 4.3 V/V peak, 0.9 to 1.3 V/V at 10 MHz |
 | a 250 fF MIM dummy on the replica input with the main sink's gate filter on the replica sink, no equaliser filter | 0.53 (ideal dummy) to 2.36 V/V (MIM dummy at ss_cold), the MIM moving with corner |
 | TIA PMOS wells on their sources and 10 pF from each switched TIA supply to vss | 0.77 (tt) to 1.41 V/V (ss_cold) peak |
+| the V-to-I's drain switch as a cascode whose gate follows vdd (kept), which removes the V-to-I's coupling into the sink mirror | 1.24 V/V (tt), 0.51 to 3.36 V/V at the other corners and 4.13 V/V at ss_cold peak, 0.35 to 0.72 V/V at 10 MHz |
+| with the cascode: the equaliser's replica filter split 0.30 or 0.49, a corner near 8 or 20 MHz, a feed-forward capacitor, or no filter | 0.91 to 7.8 V/V peak at tt, ss_cold, ff_hot, sf_cold and fs_cold, 13.3 V/V at tt without the filter |
+| with the cascode, in scratch netlists only: an ideal 250 fF from the replica TIA input to vss and no equaliser filter | 0.15 to 0.37 V/V at nine corners, noise 0.23 to 0.27 uA, but 0.79 to 1.75 V/V with 30 fF between it and the photodiode |
 
-A matched supply for both TIAs behind a filter, or a dummy photodiode on the replica input, is the
-direction left.
-
-The power-on wake (at most 2 us from the supply reaching its final value, a project row) is met at the
-five corners but not at two crossed corners in `make crossed`: 2.61 us at ss 1.98 V -40 C and 2.54 us at
-tt with high passives. The supply qualifier releases there 0.43 and 0.33 V below the final supply, so the
-64-cycle wide window ends while the supply is still rising, and the narrow gear removes the rest of the
-ramp's effect (up to 38 mV) with its own time constant. The threshold cannot rise further, because it
-already reaches 1.59 V at fs 1.62 V -40 C. A detector of the supply's slope that holds the release until
-the ramp ends is the direction left. A part that misses it acquires at its next `restart` or `en` edge.
-
+The last attempt shows the direction left: a dummy photodiode junction inside the drawn core, matched to
+the real photodiode within a few percent, and the equaliser's replica low-pass removed.

@@ -313,11 +313,74 @@ ramp and decays with the narrow time constant (about 1.7 us). No fix is built. A
 slope that holds the release until the ramp ends is the direction left, because the threshold itself cannot
 sit closer to 1.98 V without passing 1.62 V at fs -40 C, where it is already 1.59 V.
 
+The sequencer now measures how long the supervisor held it in reset. It keeps its clock running while
+`bias_ok` alone holds it, and a hold of 32 clock edges or more (an `en` wake takes under 10) makes its next
+wide window 512 cycles long instead of 64. That window outlasts the rest of a 30 us ramp to 1.98 V from a
+release as low as 1.34 V, so the ramp ends inside the wide gear. `signoff sim` of the poweron bench gives
+0 us for 10 and 30 us ramps at the five corners, with a gear-change step of at most 1.7 mV when the long
+window ends. The record first ended 4.2 us after the ramp, before the long window's gear change, so the
+step was not seen; it now ends 10.5 us after the ramp and the bench prints the step.
+
+## Supervisor release above the lowest supply
+At fs 1.62 V -40 C with low passives the qualifier released at 1.60 V on average over 30 seeds with a
+sigma of 10 mV, and one seed never released on a ramp to 1.62 V (`signoff sim` of the supervisor bench).
+The release is 1.9 times vbn, which is highest with a slow NMOS, cold and with low resistors. Doubling the
+comparator pair to 8/4 um brought the sigma to 8.7 mV, and the mirror at 8/4 um as well to 6.7 mV, so
+the reference and the bias units' own diode are left as the larger part. The divider's upper leg went
+from 259 to 240 um (a ratio of 1.85), which puts the release at 1.561 V mean and 1.583 V at mean + 3
+sigma there. The release is now 1.39 to 1.58 V at mean + 3 sigma over ten corners (`supervisor_release`
+and `make crossed`).
+
+## Supervisor output high at 0.4 V of supply
+With the 8/4 um mirror, one seed of 30 at fs 1.62 V 85 C raised `bias_on` above half the supply at 0.40 V
+of a slow ramp. Below about 0.5 V the start-up node `kick` reads low, because its long PMOS load cannot
+pull it up, and `supply_low` is too weak to hold the NOR's output down, so the fast PMOS's leakage wins. A
+500 kOhm res_high_po from `bias_on` to vss now holds it low there (3.6 uA while `bias_on` is high), and the
+30 seeds at fs 85 C release at 1.47 to 1.50 V.
+
+## Routed gates mis-sampling over a ramp
+To show the long window at gate level, the `wake_gates` bench first clocked the gates for 80 cycles past
+their first `pull`. At ss_cold `wide` fell one edge after the first `pull`, rose again and `pull` rose nine
+times, and at ff_hot the hold counter jumped and a synchroniser flop took a 1 with its input at 0 V. The
+same netlist on a fixed 1.5 V supply with a pulse clock and steps of at most 1 ns (a probe deck at ss_cold,
+not kept) set its flag, kept `wide` high past the 64th count and gave one `pull`. The cause was the bench's
+looser tolerance (reltol 1e-3) together with steps of up to 50 ns: the flops mis-sampled, and the bench's
+figures up to the first `pull` were not to be trusted either. With the step held to 2 ns, or with
+reltol 1e-4, the counter steps by one a cycle and the flag is set before the release. The 2 ns step costs
+about 7 CPU-minutes a corner against about 1 before, so the bench stops the clock at the first `pull`, as
+it did before, and reads the gates' long-window flag there. The ring clock also swung to the final supply
+while the gates' own supply was still ramping, and now swings to the ramping supply.
+
 ## Supply rejection worse near 100 MHz with the 800 um V-to-I
 The widened offset loop raised the supply-to-output gain at tt from 0.77 V/V (near 1 GHz) to 1.94 V/V, now
 peaking near 100 MHz, and the worst corner from 3.60 to 3.66 V/V at ss_cold (`signoff run`, supply bench).
 Plain reruns of the tt deck with single changes put the cause in the V-to-I's drain capacitance, which
 couples vdd into the sink mirror's diode and through the gate filter into the main sink: with the 400 um
 device the peak is 1.06 V/V, and with the 800 um device but no drain junction 1.39 V/V. The supply row was
-already not met, and this is not mended yet. A V-to-I drain that is cascoded or shielded from the n-well,
-or a sink gate filter with a lower pole, is the direction, with the wide gear's phase margin to keep.
+already not met.
+
+With every junction of the V-to-I and its switches set to zero, the mirror's diode still carried 0.28 of
+the supply at 100 MHz at tt, so the V-to-I's gate overlap to `vc`, which follows vdd, is part of the path.
+An NMOS cascode between the V-to-I and the diode, with its gate from an ideal 1.5 V source, brought the tt
+peak to 1.11 V/V but left no headroom at ss 1.62 V (`vc` fell to 0.61 V and the loop opened). A dummy
+800/2 um V-to-I and drain switch on the replica sink's diode moved `vrep` alike but left the peak as it was
+(1.94 V/V at tt, 3.69 at ss_cold), because the equaliser's 2 MHz replica low-pass hides it. An lvt cascode
+raised the powered-down current at ff_hot to 12.0 uA. The drain switch is now a standard-Vt cascode whose
+gate follows vdd through 0.8 pF, a diode and a resistor drop below it, and the diode's share of the supply
+at 100 MHz fell from 0.33 to 0.45 to 0.01 to 0.03 (`signoff sim` of the supply bench with probes, five and
+nine corners). The peak now lies near 1 GHz at every corner: 1.24 V/V at tt and 0.68 to 1.87 V/V at most
+corners, but 4.13 V/V at ss_cold, where the old coupling had partly cancelled the replica path's error. At
+100 uA the cascode leaves saturation at the hot corners, so part of the coupling returns there, and the
+V-to-I keeps 0.22 V of drain-source voltage at sf 1.62 V -40 C against 0.32 V before.
+
+The row itself was tried once more along the replica path, on top of the cascode (peaks at tt, ss_cold,
+ff_hot, sf_cold and fs_cold): the equaliser's replica filter split 0.30 instead of 0.41 to vdd gave 2.02,
+4.98, 1.72, 3.14 and 1.26 V/V; a corner near 8 MHz gave 1.28 to 4.14; a split of 0.49 gave 0.91 to 3.57
+with 0.73 to 1.17 V/V at 10 MHz; a 0.57 pF feed-forward from the replica output to the filter node gave 3.6
+to 7.8; and no filter gave 13.3 V/V at tt. A fixed split cannot follow the main TIA output, which follows
+vdd by about 0.30 up to 100 MHz and by 0.57 (tt) to 0.86 (ss_cold) at 1 GHz. In scratch netlists only, an
+ideal 250 fF from the replica TIA input to vss with the filter removed met the row at nine corners (0.15
+to 0.37 V/V on the extracted core, noise 0.23 to 0.27 uA, bandwidth 784 to 1188 MHz on the schematic
+core), but a mismatch of 30 fF between it and the photodiode gave 0.79 to 1.75 V/V. That needs a dummy
+photodiode junction inside the drawn core matched to the real one within a few percent, which is not
+built.
