@@ -13,7 +13,10 @@ vlight light 0 50
 * controls through 50 ohm, en and rst_n follow the supply
 ren vdd en 50
 rrst vdd rst_n 50
-vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+* The clock starts at half the ramp, 1.6 us or more ahead of the lowest release at 1.98 V, enough for the
+* sequencer to count its 32-edge hold, because its breakpoints would cost the first half of the ramp for
+* nothing.
+vclk clk_s 0 pulse(0 {vdd} {0.5 * ramp + 5n} 100p 100p 9.9n 20n)
 rclk clk_s clk 50
 rrestart restart 0 50
 

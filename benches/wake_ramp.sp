@@ -11,7 +11,8 @@ vlight light 0 pwl(0 0 12u 0 12.01u 50)
 * controls through 50 ohm, en and rst_n follow the supply
 ren vdd en 50
 rrst vdd rst_n 50
-vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+* the clock starts at half the ramp, as in the poweron bench, well ahead of the supervisor's release
+vclk clk_s 0 pulse(0 {vdd} 5.005u 100p 100p 9.9n 20n)
 rclk clk_s clk 50
 vrestart restart_s 0 pulse(0 {vdd} 12u 100p 100p 20n 100u)
 rrestart restart_s restart 50

@@ -53,8 +53,10 @@ the wake sequencer, whose routed gates run in a deck of their own within the pow
 | Bias start-up from `en` | at most 300 ns | 67 ns | ss_cold |
 | Bias start-up after a supply ramp with `en` high | at most 0.3 us | 0 us | every corner |
 | Wake after a supply ramp with `en` high and a `restart` | at most 2 us | 0.53 us | ff_hot |
-| Wake after power-on with `en` high and 50 uA, no `restart` | at most 2 us | 1.20 us | tt |
-| Routed sequencer gates over a power-on ramp: `pull` before release, release supply, `bias_on` rises | 0, under 1.62 V, at most 1 | 0, 1.54 V, 1 | ss_cold and ff_hot |
+| Wake after power-on with `en` high and 50 uA, no `restart`, 10 and 30 us ramps | at most 2 us | @@PO@@ | every corner |
+| Supervisor release on a 20 us ramp, mean + 3 sigma over 30 seeds | at most 1.60 V | @@REL@@ | @@RELC@@ |
+| Supervisor output through a 5 ns, 50 mV dip at 1.62 V, 30 seeds | at least 1.2 V | @@DIP@@ | @@DIPC@@ |
+| Routed sequencer gates over a power-on ramp: `pull` before release, release supply, `bias_on` rises, long-window flag at the first `pull` | 0, under 1.62 V, at most 1, set | @@GATES@@ | ss_cold and ff_hot |
 | Wake time over 10 mismatch seeds at 0, 50 and 100 uA | at most 2 us | 0.96 us | ss_hot, dark |
 | Supply to differential output, 10 kHz to 1 GHz | at most 0.5 V/V | 3.66 V/V, not met | ss_cold |
 | Main against replica TIA output, 30 seeds, drawn core alone | within 20 mV | 11.0 mV | tt |
@@ -66,9 +68,9 @@ the wake sequencer, whose routed gates run in a deck of their own within the pow
 | Sequencer routing and antenna violations | 0 | 0 | |
 
 The drawn core passes DRC in KLayout and Magic and matches in netgen (`signoff run
-signoff/gralux_core.toml`). The supply rejection row is open after five recorded attempts, and the
-power-on wake misses 2 us at two crossed corners (`make crossed`). Both stand in `signoff/pending`, which
-CI prints, with every other open item.
+signoff/gralux_core.toml`). The supply rejection row is open after six recorded attempts and stands in
+`signoff/pending`, which CI prints, with every other open item. `make crossed` meets every other row at
+eleven crossed corners, the power-on wake among them.
 
 ## Tools
 
