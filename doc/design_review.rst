@@ -588,9 +588,9 @@ two tolerances, the receiver over 10 and 30 us ramps, an ``en`` wake of the bias
        ``pull`` rose three times and ``wide`` fell 20 edges after the release. With reltol 1e-4 the same
        deck counted by one each edge.
      - serious
-     - The bench's reltol of 1e-3 with steps of up to 50 ns let the flops mis-sample. The step is now held
-       to 2 ns, which counts correctly at ff_hot, and the clock stops at the first ``pull``, where the
-       gates' long-window flag is read.
+     - The bench's reltol of 1e-3 let the flops mis-sample. A 2 ns step mended ff_hot but not ss_cold.
+       The bench now runs at the project's reltol of 1e-4, which counts correctly at both corners, and
+       the clock stops at the first ``pull``, where the gates' long-window flag is read.
      - ``poweron_gates_*`` and ``poweron_gates_long`` (ss_cold and ff_hot)
    * - P2
      - The bench's ring clock ran at about 43 MHz, not 50 MHz, and swung to the final supply while the
@@ -630,7 +630,8 @@ The built design differs from the reviewed plan in these points, which have not 
 - A supply supervisor beside the bias block holds ``bias_on`` low until a res_high_po divider of the
   supply exceeds the bias units' gate voltage, which case 19 needed. Its release and the sequencer's long
   first window after a hold were read once (cases P1 to P3). The changes after that reading (the bench's
-  2 ns step and the flag row) have not been read again.
+  tolerance, the flag row and the clock that starts at half the ramp in the power-on benches) have not
+  been read again.
 - The V-to-I's drain switch is a cascode with its gate tied to vdd (case 21). It has not been read by a
   second reviewer.
 - The V-to-I is undegenerated and its slope follows its current, and the wide crossover reaches about

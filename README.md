@@ -116,8 +116,9 @@ then run alone from their reset state, first held powered down with `clk` runnin
 first cycles of their wide window, and their current is added to the receiver's. The counting window is
 read in place of the narrow gear because the counter toggles there, so it bounds the narrow gear's
 current, and because the gates cost about 20 ms of CPU a time step. The `wake_gates` bench runs the
-gates and the bias block over a supply ramp, with the clock running only around the qualifier's
-threshold for the same reason.
+gates with the bias block and the supervisor over a supply ramp, with the clock running only from a
+little below the supervisor's release to the first `pull`, for the same reason, and at the project's
+tolerance, because at a looser one the gates' flops mis-sample.
 
 The `model` bench (`benches/model/run.py`) simulates the chain's AC and noise and the PRBS7 link at
 the corner it is run at, and evaluates the link model in `gralux/model.py` against the transistor eye.

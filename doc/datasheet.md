@@ -11,8 +11,9 @@ every other block from its schematic with estimated wire loads, and the sequence
 co-simulation. That run is the one of the CI run recorded in the README. The power bench also runs the
 sequencer's routed gates alone, as kit cells extracted from their layouts with the routed wire
 capacitance, and adds their current, so its power figures include the sequencer. Crossed corners come
-from `make crossed`, which runs the short benches once at eight more corners without mismatch and the
-offset and wake benches over mismatch at four of them. Figures marked as the model's come from `gralux/model.py` (see Link model).
+from `make crossed`, which runs the short benches once at eleven more corners without mismatch, the
+offset and wake benches over mismatch at four of them and the supervisor over mismatch at seven. Figures
+marked as the model's come from `gralux/model.py` (see Link model).
 
 ## Block diagram
 
@@ -30,6 +31,7 @@ offset and wake benches over mismatch at four of them. Figures marked as the mod
   gralux_offset: narrow OTA + switched wide OTA on C_I, V-to-I  <-----+
              ^ wide, pull, diode
   gralux_wake (sequencer)            gralux_bias: constant-gm reference, start-up
+             ^ bias_ok               gralux_supervisor: supply release, hysteresis
 ```
 
 | Block | Contents |
@@ -39,6 +41,7 @@ offset and wake benches over mismatch at four of them. Figures marked as the mod
 | `gralux_pa` | one CML post-amplifier stage, used twice |
 | `gralux_offset` | narrow and wide OTAs, gear switch, integrator, V-to-I, sink mirror, preset switches |
 | `gralux_bias` | constant-gm reference, start-up, power-down |
+| `gralux_supervisor` | supply supervisor: holds the sequencer in reset until the reference runs and the supply is above its release |
 | `gralux_wake` | wake sequencer (RTL, placed and routed on sky130_fd_sc_hd) |
 
 ## Ports
@@ -65,7 +68,7 @@ offset and wake benches over mismatch at four of them. Figures marked as the mod
   `en` high (0 to vdd in 10 us, every corner) and from an `en` edge.
 - Power-on: a part powered up with `en` and `rst_n` tied high and light already on acquires by itself.
   The supervisor holds the sequencer in reset until the supply passes its release (see Bias and supply
-  supervisor), which comes 0.05 to 0.6 V before the end of the ramp. The first wide window after such a
+  supervisor), which comes 0.04 to 0.67 V before the end of the ramp over the corners and seeds run. The first wide window after such a
   hold lasts 512 cycles (10.24 us at 50 MHz), so a ramp from 0 V of up to 30 us ends inside the wide gear,
   and `ready` rises 10.28 us after the release. Ramps of 10 and 30 us are characterised at every corner.
 - Brown-out: a supply that falls below the supervisor's falling threshold (58 to 73 mV under the release)
@@ -78,8 +81,8 @@ offset and wake benches over mismatch at four of them. Figures marked as the mod
   current (a balanced preamble or the payload itself). The narrow gear alone cannot acquire a burst, so a
   burst that starts after `ready` needs a `restart` pulse. `ready` stays high without one, because the
   sequencer does not sense the light.
-- Supply ripple: the supply-to-output gain is 0.33 to 0.52 V/V at 10 MHz but reaches 0.77 to 3.6 V/V near
-  1 GHz. Ripple above 100 MHz must be kept off `vdd` (see Limits not met).
+- Supply ripple: the supply-to-output gain is @@SG10@@ V/V at 10 MHz but reaches @@SGPK@@ V/V near
+  1 GHz. Ripple above a few MHz must be kept off `vdd` (see Limits not met).
 - `clk` may stop at either level at any time. The sequencer then holds its outputs and its count, and
   resumes the count when the clock returns, so a stop only lengthens the phase it falls in. `en`,
   `bias_ok` and `rst_n` still reset it at once. `restart` still pulls `ready` low at once, but `wide`

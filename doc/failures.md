@@ -344,12 +344,16 @@ their first `pull`. At ss_cold `wide` fell one edge after the first `pull`, rose
 times, and at ff_hot the hold counter jumped and a synchroniser flop took a 1 with its input at 0 V. The
 same netlist on a fixed 1.5 V supply with a pulse clock and steps of at most 1 ns (a probe deck at ss_cold,
 not kept) set its flag, kept `wide` high past the 64th count and gave one `pull`. The cause was the bench's
-looser tolerance (reltol 1e-3) together with steps of up to 50 ns: the flops mis-sampled, and the bench's
-figures up to the first `pull` were not to be trusted either. With the step held to 2 ns, or with
-reltol 1e-4, the counter steps by one a cycle and the flag is set before the release. The 2 ns step costs
-about 7 CPU-minutes a corner against about 1 before, so the bench stops the clock at the first `pull`, as
-it did before, and reads the gates' long-window flag there. The ring clock also swung to the final supply
-while the gates' own supply was still ramping, and now swings to the ramping supply.
+looser tolerance (reltol 1e-3): the flops mis-sampled, and the bench's figures up to the first `pull` were
+not to be trusted either. With the step held to 2 ns the gates counted correctly at ff_hot but not at
+ss_cold, where a synchroniser flop still took a 1 with its input low. At the project's reltol of 1e-4 (and
+steps of up to 50 ns away from the clock) the hold counter steps by one a cycle at both corners, the
+synchroniser never leaves 0.31 V before the release, and the flag is set 0.34 us before it at ss_cold
+(probe runs of the bench with inner nets saved). That costs about 13 CPU-minutes a corner against about 1
+before, so the bench stops the clock at the first `pull`, as it did before, and reads the gates'
+long-window flag there. The ring clock also swung to the final supply while the gates' own supply was
+still ramping, and now swings to the ramping supply. The power bench's gates deck keeps reltol 1e-3, on a steady supply with steps
+of at most 1 ns, as in the probe deck that counted correctly.
 
 ## Supply rejection worse near 100 MHz with the 800 um V-to-I
 The widened offset loop raised the supply-to-output gain at tt from 0.77 V/V (near 1 GHz) to 1.94 V/V, now
