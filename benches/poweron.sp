@@ -14,7 +14,7 @@ vlight light 0 50
 ren vdd en 50
 rrst vdd rst_n 50
 * The clock starts at half the ramp, 1.6 us or more ahead of the lowest release at 1.98 V, enough for the
-* sequencer to count its 32-edge hold, because its breakpoints would cost the first half of the ramp for
+* sequencer to count its 24-edge hold, because its breakpoints would cost the first half of the ramp for
 * nothing.
 vclk clk_s 0 pulse(0 {vdd} {0.5 * ramp + 5n} 100p 100p 9.9n 20n)
 rclk clk_s clk 50

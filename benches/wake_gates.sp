@@ -22,13 +22,13 @@ xloadpull pull 0 0 vdd vdd pull_out sky130_fd_sc_hd__buf_2
 xloaddiode diode 0 0 vdd vdd diode_out sky130_fd_sc_hd__buf_2
 
 * clock window
-* The gates cost tens of milliseconds of CPU for each time step, so the clock runs only from 12% of supply
-* below the supervisor's threshold (tap within 12% of vbn, with the reference running, 37 or more cycles in
-* reset, more than the 32 that mark a power-on) until pull first rises. Both flags are latched on small
+* The gates cost tens of milliseconds of CPU for each time step, so the clock runs only from 10% of supply
+* below the supervisor's threshold (tap within 10% of vbn, with the reference running, 30 or more cycles in
+* reset, more than the 24 that mark a power-on) until pull first rises. Both flags are latched on small
 * capacitors. The clock is a three-stage ring of behavioural inverters at about 43 MHz, swinging to the
 * ramping supply, because a pulse source sets a breakpoint at every edge even while it is gated off.
 .func sig(x) {(1 + tanh((x - 0.5) / 0.05)) / 2}
-bopen 0 open i = 10u * (1 + tanh((v(xsupervisor.tap) - 0.88 * v(vbn)) / 2m)) * (1 + tanh((v(vbn) - 0.5) / 10m))
+bopen 0 open i = 10u * (1 + tanh((v(xsupervisor.tap) - 0.90 * v(vbn)) / 2m)) * (1 + tanh((v(vbn) - 0.5) / 10m))
 + * (1 - tanh((v(open) - 1) / 50m)) / 8
 copen open 0 0.1p
 bshut 0 shut i = 10u * (1 + tanh(min(v(pull) - v(vdd) / 2, v(pull) - 0.4) / 20m))

@@ -544,7 +544,7 @@ the supply path had become worse than before.
      - The qualifier is now a supervisor leaf of its own. Its comparator pair and mirror are 8/4 um instead
        of 4/1 um and its divider ratio is 1.85 instead of 1.9, so the release at mean + 3 sigma lies 37 mV
        under 1.62 V at fs -40 C with low passives. The sequencer keeps its clock running while the
-       supervisor alone holds it in reset, counts the edges, and after a hold of 32 edges or more makes its
+       supervisor alone holds it in reset, counts the edges, and after a hold of 24 edges or more makes its
        next wide window 512 cycles long, which outlasts the rest of a 30 us ramp. An ``en`` wake holds it
        for under 100 ns and keeps the 64-cycle window, as does ``restart``.
      - ``supervisor_release`` and ``supervisor_dip`` (30 seeds, five corners), ``poweron_wake`` (10 and
@@ -629,7 +629,8 @@ The built design differs from the reviewed plan in these points, which have not 
   mirror and the wide gear keeps its phase margin with the 800 um V-to-I that cases 17 and 18 needed.
 - A supply supervisor beside the bias block holds ``bias_on`` low until a res_high_po divider of the
   supply exceeds the bias units' gate voltage, which case 19 needed. Its release and the sequencer's long
-  first window after a hold were read once (cases P1 to P3). The changes after that reading (the bench's
+  first window after a hold were read once (cases P1 to P3), with a hold of 32 edges. The changes after
+  that reading (the hold cut to 24 edges, which shortens the routed gates' run over a ramp, the bench's
   tolerance, the flag row and the clock that starts at half the ramp in the power-on benches) have not
   been read again.
 - The V-to-I's drain switch is a cascode with its gate tied to vdd (case 21). It has not been read by a

@@ -3,7 +3,7 @@
 module gralux_wake #(
     parameter int WIDE_CYCLES  = 64,
     parameter int FIRST_CYCLES = 512,
-    parameter int HOLD_EDGES   = 32,
+    parameter int HOLD_EDGES   = 24,
     parameter int PULL_CYCLES  = 5,
     parameter int DIODE_CYCLES = 8
 ) (

@@ -2,7 +2,7 @@
 
 module gralux_wake_tb #(
     parameter int FIRST_CYCLES = 512,
-    parameter int HOLD_EDGES   = 32
+    parameter int HOLD_EDGES   = 24
 );
 
     localparam int  WIDE_CYCLES  = 64;

@@ -73,7 +73,7 @@ marked as the model's come from `gralux/model.py` (see Link model).
   and `ready` rises 10.28 us after the release. Ramps of 10 and 30 us are characterised at every corner.
 - Brown-out: a supply that falls below the supervisor's falling threshold (58 to 73 mV under the release)
   resets the sequencer at once, and the receiver acquires again from a fresh preset once the supply is
-  back above the release. A dip that lasts 32 clock cycles or more is taken as a power-on, so its window
+  back above the release. A dip that lasts 24 clock cycles or more is taken as a power-on, so its window
   is 512 cycles long and `ready` rises 10.28 us after the release. A 5 ns dip of 50 mV at 1.62 V leaves the
   supervisor released.
 - Light during the wide gear: the loop acquires whatever average it sees during the wide gear, so the
@@ -342,14 +342,14 @@ the release, so no window starts before both are within their operating range.
 
 The supervisor releases while a supply ramp is still rising, so the sequencer also measures how long it
 was held. Its clock runs while `bias_ok` alone holds the reset (`rst_n` and `en` high), and it counts
-those edges through a synchroniser of `bias_ok`. A hold of 32 edges or more (640 ns at 50 MHz) is a
+those edges through a synchroniser of `bias_ok`. A hold of 24 edges or more (480 ns at 50 MHz) is a
 power-on or a brown-out, and the window that follows it keeps `wide` high for 512 cycles (10.24 us), long
 enough for the rest of a 30 us ramp. An `en` wake holds the sequencer for under 100 ns and gets the
 64-cycle window. A `restart` always starts a 64-cycle window and ends a long one, and `en` or `rst_n` low
 clears the measurement. The counts are the parameters `PULL_CYCLES`, `DIODE_CYCLES`, `WIDE_CYCLES`,
 `FIRST_CYCLES` and `HOLD_EDGES`.
 
-| Output | After the last rise of `rst_n`, `en` and `bias_ok` | After a `bias_ok` hold of 32 edges or more | After a `restart` pulse |
+| Output | After the last rise of `rst_n`, `en` and `bias_ok` | After a `bias_ok` hold of 24 edges or more | After a `restart` pulse |
 |---|---|---|---|
 | `ready` | low at once | low at once | low at once |
 | `pull` | high on clock edges 3 to 7 | high on edges 3 to 7 | high on edges 6 to 10 |

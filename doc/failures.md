@@ -314,7 +314,7 @@ slope that holds the release until the ramp ends is the direction left, because 
 sit closer to 1.98 V without passing 1.62 V at fs -40 C, where it is already 1.59 V.
 
 The sequencer now measures how long the supervisor held it in reset. It keeps its clock running while
-`bias_ok` alone holds it, and a hold of 32 clock edges or more (an `en` wake takes under 10) makes its next
+`bias_ok` alone holds it, and a hold of 24 clock edges or more (an `en` wake takes under 5) makes its next
 wide window 512 cycles long instead of 64. That window outlasts the rest of a 30 us ramp to 1.98 V from a
 release as low as 1.34 V, so the ramp ends inside the wide gear. `signoff sim` of the poweron bench gives
 0 us for 10 and 30 us ramps at the five corners, with a gear-change step of at most 1.7 mV when the long
