@@ -61,33 +61,36 @@ marked as the model's come from `gralux/model.py` (see Link model).
 
 - Supply 1.62 to 1.98 V, -40 to 85 C, average photocurrent 0 to 100 uA.
 - Signal: the rows are judged at 20 uA pk-pk. The link model puts the photocurrent for a bit-error rate
-  of 1e-12 at 2.6 to 3.0 uA pk-pk (see Link model). At full scale, PRBS7 from 0 to 100 uA with the light
+  of 1e-12 at 2.5 to 3.1 uA pk-pk (see Link model). At full scale, PRBS7 from 0 to 100 uA with the light
   on from enable, the eye is 1360 mV at tt, 1020 mV at ss_cold and 1476 mV at ff_hot with no bit error
   in 254 bits (`make overload`, schematic with the extracted core, no mismatch).
 - Start-up: the supply and `en` may come in either order. The reference starts from a supply ramp with
   `en` high (0 to vdd in 10 us, every corner) and from an `en` edge.
 - Power-on: a part powered up with `en` and `rst_n` tied high and light already on acquires by itself.
   The supervisor holds the sequencer in reset until the supply passes its release (see Bias and supply
-  supervisor), which comes 0.04 to 0.67 V before the end of the ramp over the corners and seeds run. The first wide window after such a
-  hold lasts 512 cycles (10.24 us at 50 MHz), so a ramp from 0 V of up to 30 us ends inside the wide gear,
-  and `ready` rises 10.28 us after the release. Ramps of 10 and 30 us are characterised at every corner.
-- Brown-out: a supply that falls below the supervisor's falling threshold (58 to 73 mV under the release)
+  supervisor), which comes 0.04 to 0.67 V before the end of the ramp over the corners and seeds run. The
+  first wide window after such a hold lasts 512 cycles (10.24 us at 50 MHz), so a ramp from 0 V of up to
+  30 us ends inside the wide gear, and `ready` rises 10.28 us after the release. Ramps of 10 and 30 us are
+  characterised at every corner.
+- Brown-out: a supply that falls below the supervisor's falling threshold (57 to 75 mV under the release)
   resets the sequencer at once, and the receiver acquires again from a fresh preset once the supply is
   back above the release. A dip that lasts 24 clock cycles or more is taken as a power-on, so its window
   is 512 cycles long and `ready` rises 10.28 us after the release. A 5 ns dip of 50 mV at 1.62 V leaves the
-  supervisor released.
+  supervisor released. `make brownout` takes a receiver in its narrow gear with 50 uA of light to 1.1 V
+  for 2 us, with 1 us edges: the output is back within 10 mV 0 us (tt, ff_hot) and 0.17 us (ss_cold) after
+  the supply returns, and `ready` rises 9.7 to 10.0 us after it.
 - Light during the wide gear: the loop acquires whatever average it sees during the wide gear, so the
   light from enable or from a `restart` pulse until `ready` rises must have the payload's average
   current (a balanced preamble or the payload itself). The narrow gear alone cannot acquire a burst, so a
   burst that starts after `ready` needs a `restart` pulse. `ready` stays high without one, because the
   sequencer does not sense the light.
-- Supply ripple: the supply-to-output gain is @@SG10@@ V/V at 10 MHz but reaches @@SGPK@@ V/V near
+- Supply ripple: the supply-to-output gain is 0.39 to 0.59 V/V at 10 MHz but reaches 1.09 to 4.13 V/V near
   1 GHz. Ripple above a few MHz must be kept off `vdd` (see Limits not met).
 - `clk` may stop at either level at any time. The sequencer then holds its outputs and its count, and
   resumes the count when the clock returns, so a stop only lengthens the phase it falls in. `en`,
   `bias_ok` and `rst_n` still reset it at once. `restart` still pulls `ready` low at once, but `wide`
   rises only on the third clock edge after the clock returns. `clk` may also keep running in
-  power-down, because the sequencer gates its own clock while it is held in reset.
+  power-down, because the sequencer gates its own clock while `en` or `rst_n` is low.
 
 `make late-light` wakes the receiver in the dark, turns on 50 uA of DC light 0.65 us after `ready` rises,
 and runs it without and with a 20 ns `restart` pulse 1 us after the light. Without the pulse the output
@@ -144,7 +147,7 @@ first 400 um device, and the long PMOS switches on `vc` cut their leakage there 
 | Gear | Crossover at 100 uA of light | Phase margin |
 |---|---|---|
 | narrow | 51 (ss_hot) to 120 kHz (ff_cold) | 79.8 deg or more |
-| wide | 5.5 (ss_hot) to 8.9 MHz (ff_cold) | 74.6 deg worst, ss_hot |
+| wide | 5.5 (ss_hot) to 8.9 MHz (ff_cold) | 75.5 deg worst, ss_hot |
 
 Each entry to the wide gear starts with a preset. For 5 clock cycles (`pull`) two stacked nfet_01v8
 pull `vc` to vss. For the next 8 cycles (`diode`) a transmission gate joins `vc` to the V-to-I's drain
@@ -176,33 +179,46 @@ The release follows the gate voltage of an NMOS, so it moves with the corner. It
 -40 C with low passives, where vbn is highest, and lowest at sf 85 C. Over 30 mismatch seeds its sigma is
 7 to 8 mV at every corner, set mostly by the reference and the bias units' diode.
 
+| Corner | Release, mean (V) | Sigma (mV) | Release, mean + 3 sigma (V) | Falling threshold, mean (V) | Hysteresis (mV) | Lowest `bias_on` in the dip (V) |
+|---|---|---|---|---|---|---|
+| tt | 1.442 | 7.7 | 1.465 | 1.376 | 66 to 68 | 1.54 |
+| ss_cold | 1.489 | 7.7 | 1.512 | 1.419 | 69 to 71 | 1.53 |
+| ss_hot | 1.430 | 7.9 | 1.454 | 1.364 | 66 to 68 | 1.54 |
+| ff_cold | 1.467 | 7.3 | 1.489 | 1.401 | 66 to 68 | 1.54 |
+| ff_hot | 1.425 | 7.7 | 1.449 | 1.362 | 63 to 65 | 1.54 |
+
+The release is read on a 20 us ramp with `en` high, the falling threshold on a 10 us fall from the corner's
+supply, and the dip is 5 ns from 1.62 to 1.57 V, all over 30 seeds (supervisor bench). The crossed corners,
+where the release is highest and lowest, are in Crossed corners.
+
 ## Characteristics
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Eye opening, 20 uA pk-pk, PRBS7 (mV) | 541 | 665 | 649 | 419 | 349 | at least 150 |
+| Eye opening, 20 uA pk-pk, PRBS7 (mV) | 541 | 666 | 648 | 417 | 348 | at least 150 |
 | Bit errors in 254 bits | 0 | 0 | 0 | 0 | 0 | 0 |
-| Transimpedance (dBOhm) | 88.9 | 91.2 | 90.6 | 86.9 | 85.7 | at least 80 |
-| Bandwidth (MHz) | 1007 | 1082 | 936 | 970 | 696 | at least 600 |
-| Input-referred noise to 2 GHz (uA) | 0.179 | 0.172 | 0.189 | 0.164 | 0.178 | at most 0.6 |
-| Wake time, 50 uA DC (us) | 0.54 | 0.57 | 0.68 | 0.46 | 0.52 | at most 2 |
-| Wake after a supply ramp with `en` high and a `restart` (us) | 0.51 | 0.41 | 0.53 | 0.49 | 0.53 | at most 2 |
-| Wake after power-on with `en` high and 50 uA, from the supply at its final value (us) | 1.20 | 0 | 0 | 1.15 | 1.16 | at most 2 |
-| Supply at the sequencer's first `pull` after power-on (V) | 1.50 | 1.55 | 1.48 | 1.52 | 1.48 | under 1.62 |
-| Narrow-gear low cut-off (kHz) | 68 | 88 | 46 | 107 | 57 | at most 200 |
+| Transimpedance (dBOhm) | 88.9 | 91.2 | 90.7 | 87.0 | 85.7 | at least 80 |
+| Bandwidth (MHz) | 1005 | 1081 | 936 | 967 | 693 | at least 600 |
+| Input-referred noise to 2 GHz (uA) | 0.179 | 0.172 | 0.189 | 0.164 | 0.179 | at most 0.6 |
+| Wake time, 50 uA DC (us) | 0.55 | 0.58 | 0.68 | 0.48 | 0.53 | at most 2 |
+| Wake after a supply ramp with `en` high and a `restart` (us) | 0.51 | 0.46 | 0.52 | 0.49 | 0.53 | at most 2 |
+| Wake after power-on with `en` high and 50 uA, 10 us ramp, from the supply at its final value (us) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | at most 2 |
+| Wake after power-on with `en` high and 50 uA, 30 us ramp, from the supply at its final value (us) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | at most 2 |
+| Supply at the sequencer's first `pull` after power-on, 10 us ramp (V) | 1.47 | 1.51 | 1.45 | 1.49 | 1.45 | under 1.62 |
+| Narrow-gear low cut-off (kHz) | 69 | 87 | 46 | 107 | 58 | at most 200 |
 | Power enabled (mW) | 15.7 | | | | | at most 25 at tt |
-| Current powered down, `clk` running (uA) | 0.99 | 0.89 | 1.42 | 0.97 | 2.89 | at most 10 |
-| Sequencer's own current, counting its wide window (uA) | 42.4 | 37.8 | 39.2 | 47.5 | 50.9 | |
-| Sequencer's own current, powered down, `clk` running (uA) | 0.74 | 0.68 | 1.06 | 0.81 | 0.86 | |
-| Receiver's current powered down, without the sequencer (uA) | 0.25 | 0.21 | 0.35 | 0.16 | 2.03 | |
-| TIA phase margin (deg) | 83.1 | 68.0 | 77.2 | 87.4 | 91.2 | at least 45 |
-| Offset loop phase margin (deg) | 74.8 | 75.4 | 74.6 | 75.7 | 77.1 | at least 60 |
-| Bias start-up from `en` (ns) | 62 | 67 | 53 | 59 | 57 | at most 300 |
+| Current powered down, `clk` running (uA) | 1.01 | 0.91 | 1.44 | 0.99 | 2.91 | at most 10 |
+| Sequencer's own current, counting its wide window (uA) | 59.5 | 53.7 | 54.8 | 66.2 | 70.4 |  |
+| Sequencer's own current, powered down, `clk` running (uA) | 0.74 | 0.68 | 1.06 | 0.81 | 0.87 |  |
+| Receiver's current powered down, without the sequencer (uA) | 0.27 | 0.23 | 0.37 | 0.17 | 2.05 |  |
+| TIA phase margin (deg) | 83.4 | 68.2 | 77.3 | 87.4 | 91.2 | at least 45 |
+| Offset loop phase margin (deg) | 76.3 | 76.3 | 75.5 | 75.8 | 78.5 | at least 60 |
+| Bias start-up from `en` (ns) | 63 | 67 | 61 | 59 | 58 | at most 300 |
 | Bias start-up after a supply ramp with `en` high (us) | 0 | 0 | 0 | 0 | 0 | at most 0.3 |
-| Equaliser tail V_DS - V_DSAT (mV) | 153 | 73 | 80 | 230 | 220 | |
-| Peaking of the transimpedance (dB) | 0.0 | 1.22 | 0.41 | 0.0 | 0.0 | |
-| Supply to differential output at 10 MHz (V/V) | 0.53 | 0.67 | 0.61 | 0.43 | 0.35 | |
-| Supply to differential output, 10 kHz to 1 GHz (V/V) | 1.94 | 3.66 | 1.94 | 1.94 | 1.37 | at most 0.5, not met |
+| Equaliser tail V_DS - V_DSAT (mV) | 153 | 73 | 80 | 230 | 220 |  |
+| Peaking of the transimpedance (dB) | 0.01 | 1.19 | 0.38 | 0.01 | 0.00 |  |
+| Supply to differential output at 10 MHz (V/V) | 0.58 | 0.59 | 0.53 | 0.52 | 0.39 |  |
+| Supply to differential output, 10 kHz to 1 GHz (V/V) | 1.24 | 4.13 | 1.87 | 1.55 | 1.09 | at most 0.5, not met |
 
 The noise figure is an estimate from `.noise`, integrated from 10 kHz to 2 GHz at the differential
 output and divided by the transimpedance at 30 MHz.
@@ -219,14 +235,14 @@ bandwidth, while the integrated figure above is divided by the midband transimpe
 
 ![Input-referred noise density at the five corners](gralux_noise.png)
 
-The residual output offset over 30 mismatch seeds in the narrow gear is within 6.5 mV (|mean| + 3 sigma)
+The residual output offset over 30 mismatch seeds in the narrow gear is within 5.4 mV (|mean| + 3 sigma)
 at every corner and light level, against 10 mV.
 
 | Light | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| dark (mV) | -3.4 to 5.2 | -3.4 to 5.0 | -3.7 to 5.6 | -3.4 to 4.9 | -3.5 to 5.4 |
-| 50 uA (mV) | -3.0 to 5.7 | -2.9 to 5.5 | -3.2 to 6.2 | -3.0 to 5.3 | -3.0 to 5.9 |
-| 100 uA (mV) | -2.7 to 5.9 | -2.6 to 5.9 | -2.8 to 6.5 | -2.7 to 5.5 | -2.7 to 6.2 |
+| dark (mV) | -2.0 to 4.2 | -2.1 to 4.1 | -2.1 to 4.5 | -2.1 to 4.0 | -2.0 to 4.4 |
+| 50 uA (mV) | -1.6 to 4.7 | -1.5 to 4.6 | -1.6 to 5.1 | -1.7 to 4.4 | -1.5 to 4.8 |
+| 100 uA (mV) | -1.3 to 5.0 | -1.2 to 4.9 | -1.2 to 5.4 | -1.4 to 4.6 | -1.2 to 5.1 |
 
 Over 10 mismatch seeds at each corner and at 0, 50 and 100 uA of light (150 runs), the wake time is at
 most 0.96 us, at ss_hot in the dark.
@@ -320,11 +336,11 @@ given and with the netlists that signoff supplies, that AC run at 15, 50 and 100
 
 | Corner | Model eye (mV) | Transistor eye (mV) | Model error (%) | ISI (mV) | Sensitivity (uA pk-pk) | fL (kHz) | Wander (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 552 | 534 | 3.5 | 30 | 2.76 | 69 | 0.12 |
-| ss_cold | 716 | 662 | 8.2 | 142 | 2.56 | 82 | 0.14 |
-| ss_hot | 674 | 645 | 4.4 | 77 | 2.81 | 38 | 0.06 |
-| ff_cold | 440 | 414 | 6.2 | 5 | 2.65 | 108 | 0.18 |
-| ff_hot | 365 | 349 | 4.7 | 11 | 2.99 | 58 | 0.10 |
+| tt | 556 | 541 | 2.8 | 27 | 2.76 | 69 | 0.12 |
+| ss_cold | 723 | 666 | 8.6 | 142 | 2.54 | 87 | 0.15 |
+| ss_hot | 673 | 648 | 3.9 | 78 | 2.82 | 46 | 0.08 |
+| ff_cold | 434 | 417 | 4.0 | 9 | 2.70 | 107 | 0.18 |
+| ff_hot | 360 | 348 | 3.6 | 15 | 3.05 | 58 | 0.10 |
 
 The agreement row (at most 15%) compares the two eyes at every corner. The sensitivity (at most 10 uA)
 and wander (at most 0.2 dB) rows are stretch rows and gate nothing. The model holds while the post
@@ -382,20 +398,20 @@ is 30 mV short of the supply limit, and the flow keeps 0.1 ns of hold margin for
 
 | Figure | Value |
 |---|---|
-| Cells, without taps and fill | 71: 16 flops, one integrated clock gate, 3 clock buffers |
-| Synthesised cell area | 688 um2 |
+| Cells, without taps and fill | 117: 27 flops, one integrated clock gate, 3 clock buffers |
+| Synthesised cell area | 1186 um2 |
 | Die | 60 x 60 um |
-| Worst setup slack | 13.14 ns |
-| Worst hold slack | 0.105 ns |
+| Worst setup slack | 12.92 ns |
+| Worst hold slack | 0.101 ns |
 | Routing DRC and antenna violations | 0 |
 
 | Corner | Wake time, 50 uA (us) | Offset before `wide` falls (mV) | Step at the gear change (mV) |
 |---|---|---|---|
-| tt | 0.56 | 0.46 | -0.45 |
-| ss_cold | 0.59 | 0.69 | -3.60 |
-| ss_hot | 0.69 | 0.74 | -0.68 |
-| ff_cold | 0.47 | 0.26 | -0.43 |
-| ff_hot | 0.44 | 0.12 | 2.18 |
+| tt | 0.55 | 0.51 | -0.16 |
+| ss_cold | 0.58 | 0.84 | -1.37 |
+| ss_hot | 0.68 | 0.73 | 0.00 |
+| ff_cold | 0.48 | 0.37 | -0.40 |
+| ff_hot | 0.53 | 0.10 | 0.66 |
 
 The wake time is read where the output last enters the 10 mV band, so the gear change costs nothing
 while its step stays small.
@@ -417,7 +433,7 @@ to 11.0 mV (|mean| + 3 sigma over 30 mismatch seeds at tt) against 20 mV. The ex
 
 ## Limits not met
 
-The supply rejection row (at most 0.5 V/V from 10 kHz to 1 GHz, a project row) is not met: SUPPLY_WORST V/V at
+The supply rejection row (at most 0.5 V/V from 10 kHz to 1 GHz, a project row) is not met: 4.13 V/V at
 ss_cold near 1 GHz. At 10 MHz the gain is 0.35 to 0.72 V/V over the corners. Above a few MHz the main TIA
 output follows vdd through its PMOS source and n-well, by about 0.30 up to 100 MHz and by 0.57 (tt) to
 0.86 (ss_cold) near 1 GHz, while the photodiode holds its input, and the replica path, behind the
