@@ -162,8 +162,8 @@ def power_on(time, supply, qualifier, pull, clock=None, floor=0.2, flag=None):
         "pull_v": None,
         "pull_delay": None,
         "reset_clocks": None if clock is None else int(np.count_nonzero(rises(clock) < release)),
+        "flag_at_pull": None,
     }
-    figures["flag_at_pull"] = None
     if after.size:
         figures["pull_v"] = float(supply[after[0]])
         figures["pull_delay"] = float(time[after[0]] - time[release])
