@@ -255,8 +255,11 @@ vdd, and carries 250 nA at ff_hot with the gate at vdd.
 
 `make crossed` runs the short benches once, without mismatch, at eleven more corners and keeps the output
 in `build/crossed/crossed.txt`. The powered-down column counts the sequencer's routed gates. Every row is
-met there except the supply rejection (see Limits not met). The figures below come from the run of
-`make crossed` on the design as it stands, with the core extracted. The row for sf 1.98 V 85 C with high
+met there except the supply rejection (see Limits not met). The figures below come from a run of
+`make crossed` with the core extracted, made before the sequencer's power-on hold was cut from 32 to 24
+edges and before the poweron and wake_ramp benches started their clock at half the ramp. Neither change
+moved a power-on figure at the five corners of the CI run (0 us for both ramps), and the crossed corners
+have not been run again since. The row for sf 1.98 V 85 C with high
 passives was run by the same command on its own, after the corner was added to the target. The release is
 the supervisor bench's, on a 20 us ramp, and the power-on wake is counted from the end of a 10 us or a
 30 us ramp.
