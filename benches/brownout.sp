@@ -3,6 +3,7 @@ gralux brownout: a receiver in its narrow gear with 50 uA of DC light, the suppl
 .include $ROOT/spice/gralux_wake_io.spice
 .include $ROOT/spice/gralux_rx.spice
 .include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/clock.inc
 
 * the fall and the rise take 1 us each, because a fall of 200 ns made the co-simulation step back in time
 vdd vdd 0 pwl(0 {vdd} 3u {vdd} 4u 1.1 6u 1.1 7u {vdd})
@@ -12,7 +13,7 @@ vlight light 0 50
 * en and rst_n follow the supply through 50 ohm
 ren vdd en 50
 rrst vdd rst_n 50
-vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+xclk clk_s 0 bench_clock first=5.05n amplitude={vdd}
 rclk clk_s clk 50
 rrestart restart 0 50
 

@@ -3,6 +3,7 @@ gralux late_light: wake in the dark, then 50 uA of DC light after ready, with or
 .include $ROOT/spice/gralux_wake_io.spice
 .include $ROOT/spice/gralux_rx.spice
 .include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/clock.inc
 
 .param restart_pulse = 0
 .param light = 50
@@ -15,7 +16,7 @@ vlight light 0 pwl(0 0 2u 0 2.01u {light})
 * controls through 50 ohm, restart 1 us after the light
 ven en_s 0 pulse(0 {vdd} 20n 100p 100p 1 2)
 ren en_s en 50
-vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+xclk clk_s 0 bench_clock first=5.05n amplitude={vdd}
 rclk clk_s clk 50
 vrst rst_s 0 {vdd}
 rrst rst_s rst_n 50

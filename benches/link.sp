@@ -4,6 +4,7 @@ gralux link: PRBS7 at 1 Gb/s, 5 to 25 uA, from power-down with the light on at e
 .include $ROOT/spice/gralux_rx.spice
 .include $ROOT/benches/photodiode.inc
 .include $ROOT/build/stim/link_prbs7.inc
+.include $ROOT/benches/clock.inc
 
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
@@ -11,7 +12,7 @@ vpd vpd 0 {vdd}
 * controls through 50 ohm
 ven en_s 0 pulse(0 {vdd} 20n 100p 100p 10u 20u)
 ren en_s en 50
-vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+xclk clk_s 0 bench_clock first=5.05n amplitude={vdd}
 rclk clk_s clk 50
 vrst rst_s 0 {vdd}
 rrst rst_s rst_n 50

@@ -3,6 +3,7 @@ gralux poweron: supply ramp with en and rst_n tied high and 50 uA of DC light fr
 .include $ROOT/spice/gralux_wake_io.spice
 .include $ROOT/spice/gralux_rx.spice
 .include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/clock.inc
 
 .param ramp = 10u
 .csparam ramp = {ramp}
@@ -14,9 +15,9 @@ vlight light 0 50
 ren vdd en 50
 rrst vdd rst_n 50
 * The clock starts at half the ramp, 1.6 us or more ahead of the lowest release at 1.98 V, enough for the
-* sequencer to count its 24-edge hold, because its breakpoints would cost the first half of the ramp for
-* nothing.
-vclk clk_s 0 pulse(0 {vdd} {0.5 * ramp + 5n} 100p 100p 9.9n 20n)
+* sequencer to count its 24-edge hold, because its edges would cost time steps over the first half of the
+* ramp for nothing.
+xclk clk_s 0 bench_clock first={0.5 * ramp + 5.05n} amplitude={vdd}
 rclk clk_s clk 50
 rrestart restart 0 50
 

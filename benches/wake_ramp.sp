@@ -3,6 +3,7 @@ gralux wake_ramp: supply ramp with en and rst_n tied high in the dark, then a bu
 .include $ROOT/spice/gralux_wake_io.spice
 .include $ROOT/spice/gralux_rx.spice
 .include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/clock.inc
 
 vdd vdd 0 pwl(0 0 10u {vdd})
 vpd vpd 0 pwl(0 0 10u {vdd})
@@ -12,7 +13,7 @@ vlight light 0 pwl(0 0 12u 0 12.01u 50)
 ren vdd en 50
 rrst vdd rst_n 50
 * the clock starts at half the ramp, as in the poweron bench, well ahead of the supervisor's release
-vclk clk_s 0 pulse(0 {vdd} 5.005u 100p 100p 9.9n 20n)
+xclk clk_s 0 bench_clock first=5.00505u amplitude={vdd}
 rclk clk_s clk 50
 vrestart restart_s 0 pulse(0 {vdd} 12u 100p 100p 20n 100u)
 rrestart restart_s restart 50

@@ -3,6 +3,7 @@ gralux power receiver: supply power enabled in the narrow gear, then current pow
 .include $ROOT/spice/gralux_wake_io.spice
 .include $ROOT/spice/gralux_rx.spice
 .include $ROOT/benches/photodiode.inc
+.include $ROOT/benches/clock.inc
 
 vdd vdd 0 {vdd}
 vpd vpd 0 {vdd}
@@ -11,7 +12,7 @@ vlight light 0 pwl(0 15 2.6u 15 2.61u 0)
 * controls through 50 ohm
 ven en_s 0 pwl(0 0 20n 0 20.1n {vdd} 2.6u {vdd} 2.6001u 0)
 ren en_s en 50
-vclk clk_s 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+xclk clk_s 0 bench_clock first=5.05n amplitude={vdd}
 rclk clk_s clk 50
 vrst rst_s 0 {vdd}
 rrst rst_s rst_n 50
