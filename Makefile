@@ -4,7 +4,7 @@ BUILD := build
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all deps tables stimulus logic flow gates layout layout-png test signoff check plots link sinkrange crossed late-light brownout overload cpu-times clean
+.PHONY: all deps tables stimulus logic flow gates cells layout layout-png test signoff check plots link sinkrange crossed late-light brownout overload cpu-times clean
 
 all: deps tables stimulus logic flow gates layout
 
@@ -41,6 +41,10 @@ $(FLOW_RESULTS)/6_final.v: rtl/gralux_wake.sv flow/config.mk flow/constraint.sdc
 gates: $(BUILD)/spice/gralux_wake_gates.spice
 $(BUILD)/spice/gralux_wake_gates.spice: flow/netlist.py signoff/gralux.toml $(FLOW_RESULTS)/6_final.v
 	$(PYTHON) flow/netlist.py $(FLOW_RESULTS)/6_final.v $@ --spef $(FLOW_RESULTS)/6_final.spef --config signoff/gralux.toml
+
+# rewrites the sequencer's kit cells in signoff/gralux.toml after the RTL or the flow changes
+cells: $(FLOW_RESULTS)/6_final.v
+	$(PYTHON) flow/cells.py $(FLOW_RESULTS)/6_final.v signoff/gralux.toml
 
 layout: $(BUILD)/gds/gralux_core.gds
 $(BUILD)/gds/gralux_core.gds: layout/gralux_core.tcl

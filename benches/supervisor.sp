@@ -19,7 +19,8 @@ set num_threads=1
 save v(vdd) v(bias_on)
 tran 2n 38u 0 20n
 let above = v(bias_on) - v(vdd) / 2
-meas tran t_release when above=0 rise=1
+* the release is the last rise, so that an early one at low supply cannot pass for it
+meas tran t_release when above=0 rise=last
 meas tran supply_at_release find v(vdd) at=t_release
 meas tran bias_on_in_dip min v(bias_on) from=23.9u to=24.5u
 meas tran t_fall when above=0 fall=last
@@ -29,5 +30,22 @@ echo "release_v = $&supply_at_release"
 echo "dip_bias_on_v = $&bias_on_in_dip"
 echo "fall_v = $&supply_at_fall"
 echo "hysteresis_mv = $&hysteresis_mv"
+
+* rises above 0.2 V of supply
+let supply = v(vdd)
+let rises = 0
+let index = 1
+let points = length(above)
+while index < points
+  if above[index - 1] < 0
+    if above[index] >= 0
+      if supply[index] > 0.2
+        let rises = rises + 1
+      end
+    end
+  end
+  let index = index + 1
+end
+echo "release_rises = $&rises"
 .endc
 .end

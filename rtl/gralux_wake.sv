@@ -85,7 +85,9 @@ module gralux_wake #(
         else              bias_sync <= {bias_sync[0], bias_ok};
     end
 
-    assign hold_done = (hold_count == HOLD_BITS'(HOLD_EDGES));
+    // at or above, because with rst_n and en tied high the count starts where the supply ramp
+    // left it, and an equal compare would wrap from there through zero
+    assign hold_done = (hold_count >= HOLD_BITS'(HOLD_EDGES));
 
     always_ff @(posedge gated_clk or negedge run_async_n) begin
         if (!run_async_n) hold_count <= '0;

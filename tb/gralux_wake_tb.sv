@@ -532,6 +532,28 @@ module gralux_wake_tb #(
                  pull_first, pull_last, diode_first, diode_last, edges);
     endtask
 
+    // hold counter left high by a supply ramp
+    // Nothing resets the counter at power-up with rst_n and en tied high, so it starts where the
+    // ramp leaves it. The value is written once the synchronised bias_ok has stopped clearing it.
+    task automatic supply_hold_from(input int count_start, input int low_edges);
+        int    edges;
+        int    start_edge;
+        string label;
+        label = $sformatf("bias_ok low for %0d edges from a hold count of %0d", low_edges, count_start);
+        fork
+            hold_bias(label, low_edges, start_edge);
+            begin
+                repeat (3) @(posedge clk);
+                #1.0;
+                dut.hold_count = count_start;
+            end
+        join
+        wait_wide_fall(start_edge, edges);
+        check_fall(label, edges, count_start >= HOLD_EDGES ? FIRST_EDGES : bias_release_edges(low_edges));
+        check_preset(label, ENABLE_PULL_EDGE);
+        $display("%s: wide fell on edge %0d", label, edges);
+    endtask
+
     // restart pulse inside the first window after a long hold
     // Recording starts on the edge where the request is taken, as in restart_in_preset.
     task automatic restart_in_first_window(input int pulse_edge);
@@ -1117,6 +1139,7 @@ module gralux_wake_tb #(
         supply_hold(HOLD_EDGES);
         supply_hold(4);
         supply_hold(4 * HOLD_EDGES);
+        supply_hold_from((1 << $bits(dut.hold_count)) - 1, 4);
 
         // restart in and after a first window
         restart_in_first_window(ENABLE_PULL_EDGE + 1);

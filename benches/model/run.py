@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: simulates the chain's AC, noise and PRBS7 link at one corner, then runs the link model."""
+"""Model bench: simulates the chain's AC, noise and steady-state PRBS7 link at one corner, then runs the link model."""
 
 import sys
 from pathlib import Path
@@ -14,13 +14,13 @@ from gralux.measure import MeasureError, eye as measure_eye, read_wrdata  # noqa
 LIGHTS = (15, 50, 100)
 AMPLITUDE = 20e-6
 NOISE_BAND = 2e9
-LINK_START = 2.0e-6
+LINK_START = 0.3e-6
 LINK_BITS = 254
 
 DECKS = (
     ROOT / "benches" / "model" / "chain_ac.sp",
     ROOT / "benches" / "model" / "chain_noise.sp",
-    ROOT / "benches" / "link.sp",
+    ROOT / "benches" / "model" / "chain_link.sp",
 )
 
 
