@@ -620,6 +620,68 @@ in the RTL, a ``restart`` inside a hold ignored, a 40-edge brown-out giving the 
 one the short, and no sequence that leaves the sequencer stuck. A recovery violation on the first gated
 edge can cost at most one count, because only ``hold_count[0]`` and ``bias_sync[0]`` can change there.
 
+Review of the cascode, the hold count and the bench clock
+---------------------------------------------------------
+
+The supervisor, the V-to-I's cascode, the sequencer's hold count with its 24-edge threshold and long
+window, the power-on benches and the B-source bench clock were read by one reviewer who had no part in
+them. The reviewer ran operating points at 0 and 100 uA at 14 corners, the supply's share at the sink
+diode at 15 and 100 uA at four corners, the wide gear's phase margin with the light as a parameter, the
+supervisor over 30 seeds at fs 85 C, power-on with the clock started late at four corners, the RTL through
+holds, chatter, brown-outs and ``restart`` in Icarus, and the bench clock at steps of 5, 9 and 12 ns. The
+routed gates were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - S1
+     - At 1.62 V, 85 C and 100 uA of DC light the cascode ``xmvs`` is in triode at every corner run,
+       0.05 to 0.15 V short of saturation, because its gate's resistor drop grows to about 0.48 V hot
+       while ``vdio`` sits at 1.2 V. The supply's share at ``vdio`` at 100 MHz is then 0.31 to 0.34
+       against 0.01 at 15 uA, and the output follows the supply by 1.67 V/V at 100 MHz. The supply bench
+       runs at 15 uA only.
+     - serious
+     - The cascode is 160/0.25 um instead of 64/0.25, so its saturation voltage at 100 uA and fs 85 C
+       falls from about 0.22 to 0.12 V, and its gate sits below vdd by a 96 um diode at a quarter of the
+       cascode's density and about 12 kOhm of res_xhigh_po, whose drop rises 1.35 times from -40 C to
+       85 C instead of 1.9 times. Both devices are now in saturation at 0 and 100 uA at the five corners
+       and at eleven crossed ones, the least margin 40 mV (cascode, fs 1.62 V 85 C) and 43 mV (V-to-I,
+       ss_cold), because vdd less ``vdio`` leaves about 0.42 V there for both devices and the preset
+       switch. The output's supply gain at 100 MHz at 100 uA fell from 0.62 to 1.67 V/V to 0.16 to
+       0.48 V/V at six corners; the wider cascode lifts the supply's share at ``vdio`` at 15 uA from 0.010
+       to 0.027 to 0.029 to 0.049.
+     - ``sink_headroom`` (five corners, and ``make crossed``)
+   * - S2
+     - With ``rst_n`` and ``en`` tied high nothing clears the hold counter at power-up, so it starts where
+       the ramp leaves it (the flag rose on the 13th edge at ss_cold), and the equal compare wraps a start
+       value of 25 to 31 through zero, which then needs up to 32 edges.
+     - minor
+     - The counter saturates with an at-or-above compare, and the self-checking bench starts a short hold
+       from the counter's highest value. The clocked row holds the bench's edges in reset to the 24 that a
+       count from zero needs (32 at ff_hot, 40 at ss_cold).
+     - ``logic_bench``, ``poweron_gates_clocked``, ``poweron_gates_long``
+   * - S3
+     - The supervisor bench read the release at the first rise of ``bias_on``, so an early rise at low
+       supply (the fault that the 500 kOhm pull-down was added for) would pass for the release.
+     - minor
+     - The release is read at the last rise, and every rise above 0.2 V of supply is counted over the
+       ramp, the dip and the slow fall. No early rise was seen over 30 seeds at fs 85 C.
+     - ``supervisor_release``, ``supervisor_rises``
+
+Found sound in the same runs: the wide gear's phase margin 75.5 to 84.3 degrees at 0, 15 and 100 uA; the
+V-to-I at least 0.119 V above saturation at both ends of the light range at the 14 corners; holds of 24
+edges or more giving the 512-cycle window in the RTL and 21 to 23 the 64-cycle one, with chatter,
+``restart`` and ``en`` pulses handled as the datasheet gives; the bench clock losing no edge and making no
+runt pulse at the benches' largest step of 5 ns, and losing edges only at 12 ns; and a power-on with the
+clock started late (a hold under 24 edges) waking in 0 to 0.10 us at tt, tt with high passives, ss 1.98 V
+-40 C and sf 1.98 V 85 C with high passives.
+
 Departures from the plan
 ------------------------
 
@@ -629,12 +691,12 @@ The built design differs from the reviewed plan in these points, which have not 
   mirror and the wide gear keeps its phase margin with the 800 um V-to-I that cases 17 and 18 needed.
 - A supply supervisor beside the bias block holds ``bias_on`` low until a res_high_po divider of the
   supply exceeds the bias units' gate voltage, which case 19 needed. Its release and the sequencer's long
-  first window after a hold were read once (cases P1 to P3), with a hold of 32 edges. The changes after
-  that reading (the hold cut to 24 edges, which shortens the routed gates' run over a ramp, the bench's
-  tolerance, the flag row and the clock that starts at half the ramp in the power-on benches) have not
-  been read again.
-- The V-to-I's drain switch is a cascode with its gate tied to vdd (case 21). It has not been read by a
-  second reviewer.
+  first window after a hold were read once (cases P1 to P3), with a hold of 32 edges, and the changes
+  after that reading (the hold cut to 24 edges, the bench's tolerance, the flag row and the clock that
+  starts at half the ramp in the power-on benches) were read again (S2 and S3). The at-or-above compare
+  and the rise count that came of that reading have not been read again.
+- The V-to-I's drain switch is a cascode with its gate tied to vdd (case 21). It was read once (S1), and
+  its widening after that reading has not been read again.
 - The V-to-I is undegenerated and its slope follows its current, and the wide crossover reaches about
   7.7 MHz at ff_cold against the 4.5 MHz planned. The sink mirror-gate filter sits near 60 MHz instead,
   and the phase margin is 67 degrees or more in the wide gear at the five corners.

@@ -88,7 +88,7 @@ xmplb plsrc vbn vss vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 p
 * narrow pair's tail, and the narrow ota lost its gain. at 800 um and with wide drain switches vc sits 50 mV
 * higher there, and still 0.24 V below vdd in the dark at fs 1.62 V 85 C.
 xmvi vidrn vci vdd vdd sky130_fd_pr__pfet_01v8_lvt W=800 L=2 nf=40 ad=116 as=116 pd=808 ps=808 $ 0.08 to 0.4 uA a square over the corners, dark to full light, half the density of 400 um
-xmvs vdio cascode_gate visw vdd sky130_fd_pr__pfet_01v8 W=64 L=0.25 nf=8 ad=9.28 as=11.6 pd=35.2 ps=44.0 $ cascode and power switch, wide so it stays in saturation at 15 uA at fs 85 C, 0.25 um so it leaks less in power-down than 10/0.15
+xmvs vdio cascode_gate visw vdd sky130_fd_pr__pfet_01v8 W=160 L=0.25 nf=20 ad=23.2 as=25.52 pd=85.8 ps=94.38 $ cascode and power switch, 0.12 V saturation voltage at 100 uA at fs 85 C, and any wider couples more of vdd into vdio through its gate overlap
 xmvp visw sinkoffb vidrn vdd sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=8 ad=5.8 as=7.25 pd=22.3 ps=27.9 $ opens the sink mirror during the preset, four times the old width so the v-to-i keeps its drain-source at 100 uA at sf -40 C
 xmd vdio vdio dsrc vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2 $ copy of the core sink, 1:1
 xrd dsrc vss vss sky130_fd_pr__res_high_po w=1.41 l=3.2 $ copy of the sink degeneration
@@ -99,12 +99,14 @@ xmoff vsink enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 
 * cascode gate
 * the gate sits a diode drop and a resistor drop below vdd, and xccg ties it to vdd at high frequency, so
 * visw and the v-to-i drain follow vdd and the v-to-i's drain junction and overlap carry no supply current
-* into vdio. the v-to-i keeps about the resistor drop as drain-source, 0.22 V at 100 uA at sf 1.62 V -40 C.
-xrcg vdd cascode_top vss sky130_fd_pr__res_high_po w=0.69 l=32 $ 15.6 kohm, 0.26 to 0.48 V with one bias unit, xmvs keeps 0.1 V above its saturation voltage at 15 uA at fs 85 C
-xmcd cascode_top cascode_gate cascode_gate vdd sky130_fd_pr__pfet_01v8 W=8 L=0.25 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one bias unit, a little denser than xmvs at 150 uA, well on vdd as for xmvs
+* into vdio. the diode is wide so that its drop falls with temperature faster than xmvs's, and the resistor
+* is xhigh_po, whose drop rises least with the bias unit, so the v-to-i keeps about its own saturation
+* voltage plus 40 to 100 mV at every corner and the rest of vdd - vdio goes to xmvs.
+xrcg vdd cascode_top vss sky130_fd_pr__res_xhigh_po w=0.69 l=4.15 $ about 12 kohm, 0.24 to 0.39 V with one bias unit
+xmcd cascode_top cascode_gate cascode_gate vdd sky130_fd_pr__pfet_01v8 W=96 L=0.25 nf=12 ad=13.92 as=16.24 pd=51.48 ps=60.06 $ one bias unit at a quarter of the density of xmvs at 100 uA, well on vdd as for xmvs
 xmcb cascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit, off with vbn in power-down
 xmcu cascode_gate en vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum pull-up, holds xmvs off in power-down
-xccg cascode_gate vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pf, without it vdio keeps 10 to 27% of the supply at 100 mhz
+xccg cascode_gate vdd sky130_fd_pr__cap_mim_m3_1 w=28 l=28 $ 1.6 pf, twice the old value for the wider xmvs gate
 
 * wire loads
 cw1 vc vss 20f $ wire estimate, integrator to the v-to-i gate and both otas

@@ -120,8 +120,9 @@ gates with the bias block and the supervisor over a supply ramp, with the clock 
 little below the supervisor's release to the first `pull`, for the same reason, and at the project's
 tolerance, because at a looser one the gates' flops mis-sample.
 
-The `model` bench (`benches/model/run.py`) simulates the chain's AC and noise and the PRBS7 link at
-the corner it is run at, and evaluates the link model in `gralux/model.py` against the transistor eye.
+The `model` bench (`benches/model/run.py`) simulates the chain's AC and noise and a PRBS7 record of the
+chain in the narrow gear from its operating point at the pattern's average light, at the corner it is run
+at, and evaluates the link model in `gralux/model.py` against that steady-state transistor eye.
 
 `make layout` draws the core into `build/gds/gralux_core.gds`, and `make layout-png` redraws
 `doc/gralux_core_layout.png` from it with KLayout's Python module (`$PYTHON_EXE`).

@@ -321,7 +321,8 @@ lowest supply.
 whole analog chain (photodiode model, both TIAs, equaliser, both post-amplifier stages and the closed
 offset loop in the narrow gear) at 15 uA of average light. The `model` bench runs, at the corner it is
 given and with the netlists that signoff supplies, that AC run at 15, 50 and 100 uA, a `.noise` run to
-20 GHz and the PRBS7 link transient of the eye row, and then evaluates the model:
+20 GHz and a PRBS7 transient of the same chain in the narrow gear, started from its operating point at the
+pattern's 15 uA average so that the loop starts settled, and then evaluates the model:
 
 - Eye: the periodic PRBS7 pattern, 20 uA pk-pk with 50 ps edges, is weighted at each of its harmonics by
   Z_T (127 bits, 32 samples a bit), and the result is measured as the transistor eye is (the best of 50
@@ -349,7 +350,8 @@ The agreement row (at most 15%) compares the two eyes at every corner. The sensi
 and wander (at most 0.2 dB) rows are stretch rows and gate nothing. The model holds while the post
 amplifier stays linear, and `tests/faults/pa_pair_width_typo.patch` shows where it stops: with both
 post-amplifier pairs drawn ten times too wide, the chain compresses at 20 uA and the model overstates
-the eye by 74% at tt (a `signoff sim` of the patched copy), which the agreement row catches.
+the eye by 65% at tt and 186% at ss_cold, and is within 15% only at ff_hot (a `signoff sim` of the
+patched copy at the five corners), which the agreement row catches.
 
 ## Wake sequence
 
