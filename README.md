@@ -37,34 +37,36 @@ the wake sequencer, whose routed gates run in a deck of their own within the pow
 | Row | Limit | Result | Worst corner |
 |---|---|---|---|
 | Bit errors, PRBS7, 254 bits after wake | 0 | 0 | every corner |
-| Vertical eye, 20 uA pk-pk | at least 150 mV | 348 mV | ff_hot |
+| Vertical eye, 20 uA pk-pk | at least 150 mV | 349 mV | ff_hot |
 | Transimpedance | at least 80 dBOhm | 85.7 dBOhm | ff_hot |
-| Bandwidth | at least 600 MHz | 693 MHz | ff_hot |
+| Bandwidth | at least 600 MHz | 697 MHz | ff_hot |
 | Input-referred noise to 2 GHz | at most 0.6 uA | 0.19 uA | ss_hot |
 | Wake time, 50 uA DC | at most 2 us | 0.68 us | ss_hot |
 | Residual offset, mean and 3 sigma, 30 seeds, 50 uA | at most 10 mV | 5.1 mV | ss_hot |
-| Residual offset, mean and 3 sigma, 30 seeds, dark | at most 10 mV | 4.5 mV | ss_hot |
+| Residual offset, mean and 3 sigma, 30 seeds, dark | at most 10 mV | 4.6 mV | ss_hot |
 | Residual offset, mean and 3 sigma, 30 seeds, 100 uA | at most 10 mV | 5.4 mV | ss_hot |
-| Narrow-gear low cut-off | at most 200 kHz | 107 kHz | ff_cold |
-| Power enabled | at most 25 mW | 15.7 mW | tt |
+| Narrow-gear low cut-off | at most 200 kHz | 104 kHz | ff_cold |
+| Power enabled | at most 25 mW | 15.75 mW | tt |
 | Current powered down, sequencer included, `clk` running | at most 10 uA | 2.9 uA | ff_hot |
 | TIA phase margin | at least 45 deg | 68 deg | ss_cold |
-| Offset loop phase margin, both gears | at least 60 deg | 75.5 deg | ss_hot |
+| Offset loop phase margin, both gears | at least 60 deg | 75.8 deg | ff_cold |
 | Bias start-up from `en` | at most 300 ns | 67 ns | ss_cold |
 | Bias start-up after a supply ramp with `en` high | at most 0.3 us | 0 us | every corner |
-| Wake after a supply ramp with `en` high and a `restart` | at most 2 us | 0.53 us | ff_hot |
+| Wake after a supply ramp with `en` high and a `restart` | at most 2 us | 0.54 us | ff_hot |
 | Wake after power-on with `en` high and 50 uA, no `restart`, 10 and 30 us ramps | at most 2 us | 0 us | every corner |
 | Supervisor release on a 20 us ramp, mean + 3 sigma over 30 seeds | at most 1.60 V | 1.512 V | ss_cold |
 | Supervisor output through a 5 ns, 50 mV dip at 1.62 V, 30 seeds | at least 1.2 V | 1.53 V | ss_cold |
-| Routed sequencer gates over a power-on ramp: `pull` before release, release supply, `bias_on` rises, long-window flag at the first `pull` | 0, under 1.62 V, at most 1, set | 0, 1.50 V, 1, set | ss_cold and ff_hot |
+| Supervisor `bias_on` rises over the ramp, the dip and the fall, 30 seeds | at most 1 | 1 | every corner |
+| Routed sequencer gates over a power-on ramp: `pull` before release, clock edges in reset, release supply, `bias_on` rises, long-window flag at the first `pull` | 0, at least 24, under 1.62 V, at most 1, set | 0, 32, 1.50 V, 1, set | ss_cold and ff_hot |
 | Wake time over 10 mismatch seeds at 0, 50 and 100 uA | at most 2 us | 0.96 us | ss_hot, dark |
-| Supply to differential output, 10 kHz to 1 GHz | at most 0.5 V/V | 4.13 V/V, not met | ss_cold |
+| V-to-I and cascode above saturation, dark and 100 uA | at least 0 mV | 43 mV | ss_cold |
+| Supply to differential output, 10 kHz to 1 GHz | at most 0.5 V/V | 3.90 V/V, not met | ss_cold |
 | Main against replica TIA output, 30 seeds, drawn core alone | within 20 mV | 11.0 mV | tt |
-| Model eye against the transistor eye | within 15% | 8.6% | ss_cold |
-| Sensitivity for a bit-error rate of 1e-12, model (stretch) | at most 10 uA pk-pk | 3.05 uA | ff_hot |
+| Model eye against the steady-state transistor eye | within 15% | 8.2% | ss_cold |
+| Sensitivity for a bit-error rate of 1e-12, model (stretch) | at most 10 uA pk-pk | 3.03 uA | ff_hot |
 | Baseline wander, PRBS31, model (stretch) | at most 0.2 dB | 0.18 dB | ff_cold |
 | Sequencer self-checking bench and reset test | no failure, no unknown | 0 and 0 | |
-| Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | 12.92 and 0.101 ns | |
+| Sequencer setup and hold slack, slow and fast, 5% derate | at least 0 ns | 13.03 and 0.110 ns | |
 | Sequencer routing and antenna violations | 0 | 0 | |
 
 The drawn core passes DRC in KLayout and Magic and matches in netgen (`signoff run
@@ -159,48 +161,48 @@ the datasheet or the README records them.
 ## Sign-off cost
 
 CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes, so that a 2-core machine
-still finishes in about 90 minutes. One run of `.ci/run` in a clean clone with an empty HOME, timed with
-`/usr/bin/time -v`, took 2681 s (44 min 41 s) of wall time and 11795 s (197 CPU-minutes, 11524 s user and
-271 s system) on an 8-core 2.0 GHz machine, with no other simulation running. Both are over the budget,
-and the item stands in `signoff/pending`. In that run the rows of `signoff run signoff/gralux.toml` took
-1854 s and its planted faults 632 s. The runs of the routed gates over a power-on ramp (`wake_gates`, about
-12 CPU-minutes a corner at the project's tolerance, where their flops no longer mis-sample) and of the
-power-on bench over 10 and 30 us ramps account for most of the rise against the run before this one, 1782 s
-(29 min 42 s) and 8173 s (136 CPU-minutes) while up to two other simulations shared the machine. The gates'
-rows follow the locked rows, so their two runs start late and end last. Listing them first stopped
-`signoff` with an error of its own (a run folder gone while its run was still going), so they stay last.
+still finishes in about 90 minutes. One run of `.ci/run` in a clean clone of d8a4811 with an empty HOME,
+timed with `/usr/bin/time -v`, took 1260 s (21 min 0 s) of wall time and 6831 s (114 CPU-minutes, 6633 s
+user and 198 s system) on an 8-core 2.0 GHz machine with no other simulation running. In that run the rows
+of `signoff run signoff/gralux.toml` took 979 s and its planted faults 94 s.
 
-Each bench's CPU time below comes from `make cpu-times` on an 8-core 2.0 GHz machine, run once at the
-commit before the offset loop was widened, and has not been run again since. The power-on, power and
-routed-gate benches have changed since, as has the sequencer: the figures for them below are from single
-`signoff sim` runs of the changed benches, marked as such. It is the user and system time of `signoff sim` on that bench alone, at its rows' corners and
-samples, while other simulations shared the machine, so it reads high against an idle machine.
+The run before it took 2681 s and 197 CPU-minutes. Three changes brought it down. The benches that run the
+sequencer's RTL inside ngspice take their clock from a B-source (`benches/clock.inc`) instead of a pulse
+source, whose four breakpoints a period had taken about half of their CPU time (the tt wake deck run alone
+in ngspice took 8.7 against 21.6 s, and `signoff sim` at tt gave a wake time of 0.5511 against 0.5509 us
+and a link eye of 540.56 against 540.53 mV).
+The model bench takes its transistor eye from a 0.6 us steady-state record of the chain in the narrow gear
+instead of repeating the link bench's 2.3 us record, which the planted post-amplifier fault also reran at
+five corners on two cores after every row. And the routed gates' rows come first among the project's rows,
+so their two runs over a ramp (about 12 CPU-minutes each at the project's tolerance) start at 288 s
+instead of after every other row. The run before the last, with them first, had stopped on a run folder
+that had gone while its run was still going; this run, with them first again, did not.
 
-| Bench | Runs | CPU (s) |
+The table gives each bench's share of that run: the sum over its runs of the time from each run's command
+to the last write of its log, in the run folders that signoff left, so it counts a run's CPU time and
+signoff's own start-up for it.
+
+| Bench | Runs | Time (s) |
 |---|---|---|
-| wake (`wake_time` and 150 runs of `wake_time_mismatch`) | 155 | 2823 |
-| link | 5 | 876 |
-| model | 5 | 744 |
-| wake_ramp | 5 | about 295 (two runs of the changed bench, 118 s) |
-| power (receiver, then the routed gates) | 5 | about 820 (one run of the changed gates at tt, 164 s) |
-| poweron (10 and 30 us ramps) | 10 | about 840 (two runs at sf 1.98 V 85 C, 168 s) |
-| offset (three lights a run) | 150 | 246 |
-| flow | 1 | 167 |
-| startup | 5 | 125 |
-| wake_gates | 2 | 1399 (two runs of the changed bench) |
-| startup_ramp, stability, noise, ac, lowcut, supply, logic | 31 | 98 |
-| supervisor | 150 | 216 (one run of the bench) |
-| core_dc (`signoff/gralux_core.toml`) | 30 | 19 |
-| all benches | | about 8670 (144 minutes) |
+| wake (`wake_time` and 150 runs of `wake_time_mismatch`) | 155 | 1726 |
+| wake_gates | 2 | 1277 |
+| link | 5 | 969 |
+| power (receiver, then the routed gates) | 5 | 611 |
+| poweron (10 and 30 us ramps) | 10 | 366 |
+| offset (three lights a run) | 150 | 294 |
+| supervisor | 150 | 231 |
+| flow | 1 | 153 |
+| model | 5 | 152 |
+| startup | 5 | 139 |
+| wake_ramp | 5 | 125 |
+| startup_ramp, stability, noise, ac, lowcut, supply, sink_headroom, logic | 36 | 99 |
+| all rows | | 6142 |
+| planted faults: residual offset (150 runs), model (5), bandwidth (5), logic bench | 161 | 325 |
 
-The planted faults rerun their rows at every corner: the residual offset (150 runs), the model (5), the
-bandwidth (5, after redrawing the core) and the logic bench. The power bench ran the routed gates beside the
-receiver over its whole record before, about 21 minutes a corner, and the link bench stepped at 20 ps
-throughout. The link bench now takes steps of up to 100 ps, which moves the eye at tt from 535.1 (10 ps) and
-533.6 mV (20 ps) to 538.1 mV, and the wake, wake_ramp and poweron benches up to 5 ns between clock edges,
-which leaves their figures within 0.1 ns and 0.01 mV. The poweron and wake_ramp benches start their clock at half
-the ramp, well ahead of the supervisor's release, a poweron run taking about 84 CPU-seconds at sf 1.98 V 85 C
-against about 130 at tt and ss_cold before, with the same figures at sf 1.98 V 85 C as before.
+The link bench takes steps of up to 100 ps, which moves the eye at tt from 535.1 (10 ps) and 533.6 mV
+(20 ps) to 538.1 mV, and the wake, wake_ramp and poweron benches up to 5 ns, at which every clock edge is
+still seen. The poweron and wake_ramp benches start their clock at half the ramp, well ahead of the
+supervisor's release. `make cpu-times` times each bench alone, and was last run before these changes.
 
 ## Layout of the repository
 
@@ -209,8 +211,8 @@ against about 130 at tt and ss_cold before, with the same figures at sf 1.98 V 8
 | `spice/` | one leaf block a file (the supply supervisor in `gralux_supervisor`), the top levels `gralux_afe` (analog) and `gralux_rx` (with the sequencer) |
 | `rtl/` | `gralux_wake`, the wake sequencer |
 | `tb/` | the sequencer's self-checking bench and reset test, and their runner |
-| `benches/` | one ngspice deck a bench, the photodiode model, and the model and power command benches with their decks (`benches/model/`, `benches/power/`) |
-| `flow/` | the sequencer's flow configuration, constraints, run script, figure reader and netlist converter |
+| `benches/` | one ngspice deck a bench, the photodiode model, the bench clock, and the model and power command benches with their decks (`benches/model/`, `benches/power/`) |
+| `flow/` | the sequencer's flow configuration, constraints, run script, figure reader, netlist converter and the writer of the sequencer's cell lists in `signoff/gralux.toml` (`make cells`, after the RTL or the flow changes) |
 | `layout/` | the Magic script that draws `gralux_core` (`make layout`), and the plot script behind `doc/gralux_core_layout.png` (`make layout-png`) |
 | `gralux/` | gm/ID tables, stimulus, eye, wake and power-on measurement, the deck runner of the command benches, the link model, datasheet plots |
 | `signoff/` | the sign-off configurations (the whole circuit, and the drawn core alone), the locked limits and the pending list |

@@ -84,7 +84,7 @@ marked as the model's come from `gralux/model.py` (see Link model).
   current (a balanced preamble or the payload itself). The narrow gear alone cannot acquire a burst, so a
   burst that starts after `ready` needs a `restart` pulse. `ready` stays high without one, because the
   sequencer does not sense the light.
-- Supply ripple: the supply-to-output gain is 0.39 to 0.59 V/V at 10 MHz but reaches 1.09 to 4.13 V/V near
+- Supply ripple: the supply-to-output gain is 0.40 to 0.65 V/V at 10 MHz but reaches 0.98 to 3.90 V/V near
   1 GHz. Ripple above a few MHz must be kept off `vdd` (see Limits not met).
 - `clk` may stop at either level at any time. The sequencer then holds its outputs and its count, and
   resumes the count when the clock returns, so a stop only lengthens the phase it falls in. `en`,
@@ -130,10 +130,13 @@ beside an lvt PMOS T-switch, whose middle node is pulled to vss in the narrow ge
 0.5 um long so that it leaks nothing onto `vc` at hot corners. The integrator drives a pfet_01v8_lvt V-to-I
 of 800/2 um, at the length and about the current density of the wide mirror, so `vc` settles near that
 mirror's gate and the wide OTA stays balanced at every corner and light level. The V-to-I's drain switch is
-also a cascode, whose gate sits a diode drop and a 15.6 kOhm resistor drop below vdd from one bias unit and
-is tied to vdd by 0.8 pF. The V-to-I's drain therefore follows vdd, and its drain junction and gate
-overlap no longer carry the supply into the sink mirror. It leaves the V-to-I 0.22 V of drain-source
-voltage at 100 uA at sf 1.62 V -40 C. An NMOS mirror copies the V-to-I current 1:1 into the main sink
+also a cascode (160/0.25 um), whose gate sits below vdd by the drop of one bias unit through a 96/0.25 um
+diode and about 12 kOhm of res_xhigh_po, and is tied to vdd by 1.6 pF. The V-to-I's drain therefore
+follows vdd, and its drain junction and gate overlap no longer carry the supply into the sink mirror. The
+diode sits at a quarter of the cascode's density, so its drop falls with temperature, and the resistor's
+drop rises only 1.35 times from -40 C to 85 C, so both the V-to-I and the cascode stay in saturation at 0
+and 100 uA of DC light, with at least 40 mV to spare at 1.62 V (fs 85 C for the cascode, ss -40 C for the
+V-to-I, the `sink_headroom` row and `make crossed`). An NMOS mirror copies the V-to-I current 1:1 into the main sink
 through a 5 kOhm, 200 fF gate filter. The replica sink
 gate has the same filter. The loop forces the narrow OTA's input to its own offset, so every offset ahead
 of it is removed.
@@ -187,38 +190,41 @@ The release follows the gate voltage of an NMOS, so it moves with the corner. It
 | ff_cold | 1.467 | 7.3 | 1.489 | 1.401 | 66 to 68 | 1.54 |
 | ff_hot | 1.425 | 7.7 | 1.449 | 1.362 | 63 to 65 | 1.54 |
 
-The release is read on a 20 us ramp with `en` high, the falling threshold on a 10 us fall from the corner's
-supply, and the dip is 5 ns from 1.62 to 1.57 V, all over 30 seeds (supervisor bench). The crossed corners,
+The release is read at the last rise of `bias_on` on a 20 us ramp with `en` high, the falling threshold on
+a 10 us fall from the corner's supply, and the dip is 5 ns from 1.62 to 1.57 V, all over 30 seeds
+(supervisor bench). Every rise of `bias_on` above 0.2 V of supply is counted over the whole record, and
+each sample must show exactly the one release (`supervisor_rises`). The crossed corners,
 where the release is highest and lowest, are in Crossed corners.
 
 ## Characteristics
 
 | Parameter | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit |
 |---|---|---|---|---|---|---|
-| Eye opening, 20 uA pk-pk, PRBS7 (mV) | 541 | 666 | 648 | 417 | 348 | at least 150 |
+| Eye opening, 20 uA pk-pk, PRBS7 (mV) | 540 | 665 | 647 | 417 | 349 | at least 150 |
 | Bit errors in 254 bits | 0 | 0 | 0 | 0 | 0 | 0 |
 | Transimpedance (dBOhm) | 88.9 | 91.2 | 90.7 | 87.0 | 85.7 | at least 80 |
-| Bandwidth (MHz) | 1005 | 1081 | 936 | 967 | 693 | at least 600 |
-| Input-referred noise to 2 GHz (uA) | 0.179 | 0.172 | 0.189 | 0.164 | 0.179 | at most 0.6 |
-| Wake time, 50 uA DC (us) | 0.55 | 0.58 | 0.68 | 0.48 | 0.53 | at most 2 |
-| Wake after a supply ramp with `en` high and a `restart` (us) | 0.51 | 0.46 | 0.52 | 0.49 | 0.53 | at most 2 |
+| Bandwidth (MHz) | 1003 | 1080 | 934 | 969 | 697 | at least 600 |
+| Input-referred noise to 2 GHz (uA) | 0.178 | 0.171 | 0.189 | 0.163 | 0.178 | at most 0.6 |
+| Wake time, 50 uA DC (us) | 0.55 | 0.58 | 0.68 | 0.48 | 0.54 | at most 2 |
+| Wake after a supply ramp with `en` high and a `restart` (us) | 0.51 | 0.45 | 0.51 | 0.49 | 0.54 | at most 2 |
 | Wake after power-on with `en` high and 50 uA, 10 us ramp, from the supply at its final value (us) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | at most 2 |
 | Wake after power-on with `en` high and 50 uA, 30 us ramp, from the supply at its final value (us) | 0.00 | 0.00 | 0.00 | 0.00 | 0.00 | at most 2 |
 | Supply at the sequencer's first `pull` after power-on, 10 us ramp (V) | 1.47 | 1.51 | 1.45 | 1.49 | 1.45 | under 1.62 |
-| Narrow-gear low cut-off (kHz) | 69 | 87 | 46 | 107 | 58 | at most 200 |
-| Power enabled (mW) | 15.7 | | | | | at most 25 at tt |
-| Current powered down, `clk` running (uA) | 1.01 | 0.91 | 1.44 | 0.99 | 2.91 | at most 10 |
-| Sequencer's own current, counting its wide window (uA) | 59.5 | 53.7 | 54.8 | 66.2 | 70.4 |  |
-| Sequencer's own current, powered down, `clk` running (uA) | 0.74 | 0.68 | 1.06 | 0.81 | 0.87 |  |
+| Narrow-gear low cut-off (kHz) | 67 | 81 | 46 | 104 | 57 | at most 200 |
+| Power enabled (mW) | 15.75 | | | | | at most 25 at tt |
+| Current powered down, `clk` running (uA) | 1.01 | 0.91 | 1.44 | 0.97 | 2.90 | at most 10 |
+| Sequencer's own current, counting its wide window (uA) | 59.2 | 52.3 | 53.8 | 64.8 | 69.1 |  |
+| Sequencer's own current, powered down, `clk` running (uA) | 0.74 | 0.68 | 1.06 | 0.80 | 0.85 |  |
 | Receiver's current powered down, without the sequencer (uA) | 0.27 | 0.23 | 0.37 | 0.17 | 2.05 |  |
-| TIA phase margin (deg) | 83.4 | 68.2 | 77.3 | 87.4 | 91.2 | at least 45 |
-| Offset loop phase margin (deg) | 76.3 | 76.3 | 75.5 | 75.8 | 78.5 | at least 60 |
+| TIA phase margin (deg) | 83.4 | 67.7 | 77.5 | 87.4 | 91.2 | at least 45 |
+| Offset loop phase margin (deg) | 76.4 | 77.1 | 76.3 | 75.8 | 78.4 | at least 60 |
 | Bias start-up from `en` (ns) | 63 | 67 | 61 | 59 | 58 | at most 300 |
 | Bias start-up after a supply ramp with `en` high (us) | 0 | 0 | 0 | 0 | 0 | at most 0.3 |
 | Equaliser tail V_DS - V_DSAT (mV) | 153 | 73 | 80 | 230 | 220 |  |
-| Peaking of the transimpedance (dB) | 0.01 | 1.19 | 0.38 | 0.01 | 0.00 |  |
-| Supply to differential output at 10 MHz (V/V) | 0.58 | 0.59 | 0.53 | 0.52 | 0.39 |  |
-| Supply to differential output, 10 kHz to 1 GHz (V/V) | 1.24 | 4.13 | 1.87 | 1.55 | 1.09 | at most 0.5, not met |
+| Peaking of the transimpedance (dB) | 0.01 | 1.23 | 0.42 | 0.00 | 0.00 |  |
+| Supply to differential output at 10 MHz (V/V) | 0.59 | 0.65 | 0.61 | 0.52 | 0.40 |  |
+| V-to-I and cascode above saturation, dark and 100 uA (mV) | 97 | 43 | 73 | 104 | 150 | at least 0 |
+| Supply to differential output, 10 kHz to 1 GHz (V/V) | 1.12 | 3.90 | 1.78 | 1.37 | 0.98 | at most 0.5, not met |
 
 The noise figure is an estimate from `.noise`, integrated from 10 kHz to 2 GHz at the differential
 output and divided by the transimpedance at 30 MHz.
@@ -259,7 +265,10 @@ met there except the supply rejection (see Limits not met). The figures below co
 `make crossed` with the core extracted, made before the sequencer's power-on hold was cut from 32 to 24
 edges and before the poweron and wake_ramp benches started their clock at half the ramp. Neither change
 moved a power-on figure at the five corners of the CI run (0 us for both ramps), and the crossed corners
-have not been run again since. The row for sf 1.98 V 85 C with high
+have not been run again since, neither after the benches took their clock from a B-source nor after the
+V-to-I's cascode was widened. Of the crossed corners, only the new `sink_headroom` bench was run after the
+widening (`signoff sim` at fs and sf 1.62 V 85 C, ff 1.62 V 85 C and fs 1.62 V -40 C): at least 40 mV at
+fs 1.62 V 85 C. The row for sf 1.98 V 85 C with high
 passives was run by the same command on its own, after the corner was added to the target. The release is
 the supervisor bench's, on a 20 us ramp, and the power-on wake is counted from the end of a 10 us or a
 30 us ramp.
@@ -340,11 +349,11 @@ pattern's 15 uA average so that the loop starts settled, and then evaluates the 
 
 | Corner | Model eye (mV) | Transistor eye (mV) | Model error (%) | ISI (mV) | Sensitivity (uA pk-pk) | fL (kHz) | Wander (dB) |
 |---|---|---|---|---|---|---|---|
-| tt | 556 | 541 | 2.8 | 27 | 2.76 | 69 | 0.12 |
-| ss_cold | 723 | 666 | 8.6 | 142 | 2.54 | 87 | 0.15 |
-| ss_hot | 673 | 648 | 3.9 | 78 | 2.82 | 46 | 0.08 |
-| ff_cold | 434 | 417 | 4.0 | 9 | 2.70 | 107 | 0.18 |
-| ff_hot | 360 | 348 | 3.6 | 15 | 3.05 | 58 | 0.10 |
+| tt | 554 | 541 | 2.4 | 29 | 2.75 | 67 | 0.11 |
+| ss_cold | 720 | 666 | 8.2 | 144 | 2.54 | 81 | 0.14 |
+| ss_hot | 671 | 650 | 3.3 | 80 | 2.83 | 46 | 0.08 |
+| ff_cold | 435 | 430 | 1.1 | 8 | 2.68 | 104 | 0.18 |
+| ff_hot | 361 | 360 | 0.5 | 14 | 3.03 | 57 | 0.10 |
 
 The agreement row (at most 15%) compares the two eyes at every corner. The sensitivity (at most 10 uA)
 and wander (at most 0.2 dB) rows are stretch rows and gate nothing. The model holds while the post
@@ -363,11 +372,13 @@ the release, so no window starts before both are within their operating range.
 
 The supervisor releases while a supply ramp is still rising, so the sequencer also measures how long it
 was held. Its clock runs while `bias_ok` alone holds the reset (`rst_n` and `en` high), and it counts
-those edges through a synchroniser of `bias_ok`. A hold of 24 edges or more (480 ns at 50 MHz) is a
-power-on or a brown-out, and the window that follows it keeps `wide` high for 512 cycles (10.24 us), long
+those edges through a synchroniser of `bias_ok` in a counter that stops at 24. A hold of 24 edges or more
+(480 ns at 50 MHz) is a power-on or a brown-out, and the window that follows it keeps `wide` high for 512 cycles (10.24 us), long
 enough for the rest of a 30 us ramp. An `en` wake holds the sequencer for under 100 ns and gets the
 64-cycle window. A `restart` always starts a 64-cycle window and ends a long one, and `en` or `rst_n` low
-clears the measurement. The counts are the parameters `PULL_CYCLES`, `DIODE_CYCLES`, `WIDE_CYCLES`,
+clears the measurement. Nothing clears the counter at power-up with `rst_n` and `en` tied high, so it
+starts where the ramp leaves it, and a start value at or above 24 gives the long window after a shorter
+hold, which a power-up can afford. The counts are the parameters `PULL_CYCLES`, `DIODE_CYCLES`, `WIDE_CYCLES`,
 `FIRST_CYCLES` and `HOLD_EDGES`.
 
 | Output | After the last rise of `rst_n`, `en` and `bias_ok` | After a `bias_ok` hold of 24 edges or more | After a `restart` pulse |
@@ -438,8 +449,9 @@ to 11.0 mV (|mean| + 3 sigma over 30 mismatch seeds at tt) against 20 mV. The ex
 
 ## Limits not met
 
-The supply rejection row (at most 0.5 V/V from 10 kHz to 1 GHz, a project row) is not met: 4.13 V/V at
-ss_cold near 1 GHz. At 10 MHz the gain is 0.35 to 0.72 V/V over the corners. Above a few MHz the main TIA
+The supply rejection row (at most 0.5 V/V from 10 kHz to 1 GHz, a project row) is not met: 3.90 V/V at
+ss_cold near 1 GHz in the CI run recorded in the README. At 10 MHz the gain is 0.40 to 0.65 V/V at the five
+corners. Above a few MHz the main TIA
 output follows vdd through its PMOS source and n-well, by about 0.30 up to 100 MHz and by 0.57 (tt) to
 0.86 (ss_cold) near 1 GHz, while the photodiode holds its input, and the replica path, behind the
 equaliser's 2 MHz low-pass and without the photodiode's capacitance on its input, does not follow. These
@@ -456,6 +468,11 @@ V-to-I's cascode, the first three of them with the first offset loop.
 | the V-to-I's drain switch as a cascode whose gate follows vdd (kept), which removes the V-to-I's coupling into the sink mirror | 1.24 V/V (tt), 0.51 to 3.36 V/V at the other corners and 4.13 V/V at ss_cold peak, 0.35 to 0.72 V/V at 10 MHz |
 | with the cascode: the equaliser's replica filter split 0.30 or 0.49, a corner near 8 or 20 MHz, a feed-forward capacitor, or no filter | 0.91 to 7.8 V/V peak at tt, ss_cold, ff_hot, sf_cold and fs_cold, 13.3 V/V at tt without the filter |
 | with the cascode, in scratch netlists only: an ideal 250 fF from the replica TIA input to vss and no equaliser filter | 0.15 to 0.37 V/V at nine corners, noise 0.23 to 0.27 uA, but 0.79 to 1.75 V/V with 30 fF between it and the photodiode |
+
+After these attempts the cascode was widened to 160/0.25 um so that it stays in saturation at 100 uA and
+85 C, which was a repair and not an attempt at the row. It moved the peak to 1.12 V/V at tt and 0.98 to
+3.90 V/V at the other corners, and the gain at 100 MHz with 100 uA of light from 0.62 to 1.67 to 0.16 to
+0.48 V/V at six corners (`signoff sim` of a probe deck).
 
 The last attempt shows the direction left: a dummy photodiode junction inside the drawn core, matched to
 the real photodiode within a few percent, and the equaliser's replica low-pass removed.

@@ -388,3 +388,49 @@ to 0.37 V/V on the extracted core, noise 0.23 to 0.27 uA, bandwidth 784 to 1188 
 core), but a mismatch of 30 fF between it and the photodiode gave 0.79 to 1.75 V/V. That needs a dummy
 photodiode junction inside the drawn core matched to the real one within a few percent, which is not
 built.
+
+## Cascode out of saturation at full light
+With 100 uA of DC light at 1.62 V and 85 C the V-to-I's cascode `xmvs` sat 0.05 to 0.15 V below
+saturation at ss, sf, fs and ff (an operating-point deck at 14 corners), so the supply reached the sink
+mirror's diode again: its share of vdd at 100 MHz was 0.31 to 0.34 against 0.01 at 15 uA. The sink diode
+sits at 1.2 V there, which leaves about 0.42 V for the V-to-I, the preset switch and the cascode, and the
+cascode gate's drop (one bias unit through 15.6 kOhm of res_high_po) grew 1.9 times from -40 C to 85 C,
+so the hot corners gave the V-to-I more than it needed and the cascode nothing. The supply bench runs at
+15 uA only and could not show it. The cascode is now 160/0.25 um (a saturation voltage of about 0.12 V
+there), and its gate sits a 96 um diode and about 12 kOhm of res_xhigh_po below vdd, whose drop rises 1.35
+times over temperature. Both devices keep at least 40 mV above saturation at 0 and 100 uA at 14 corners
+(`sink_headroom`), and the output's supply gain at 100 MHz and 100 uA fell to 0.16 to 0.48 V/V. The wider
+cascode carries more of vdd into the diode at 15 uA (0.029 to 0.049 against 0.010 to 0.027), because of
+its gate overlap and drain junction. Folding the preset switch into the cascode gate would give back about
+20 mV and has not been tried.
+
+## Hold count starting above its threshold
+With `rst_n` and `en` tied high nothing clears the sequencer's hold counter at power-up, so it starts
+where the supply ramp leaves it: at ss_cold the routed gates' flag rose on the 13th clock edge in reset. The
+threshold was an equal compare, so a start value from 25 to 31 wrapped through zero and needed up to 32
+edges, more than the 32 that the bench gives at ff_hot. The compare is now at or above, so any start value
+saturates, and the self-checking bench starts a 4-edge hold from the counter's highest value (it failed
+with the equal compare and passes now). The clocked row now asks for the 24 edges that a count from zero
+needs, so the flag row does not rest on the start value.
+
+## Supervisor release read at its first rise
+The supervisor bench read the release at the first rise of `bias_on` through half the supply, so an early
+rise at low supply, the fault that the 500 kOhm pull-down mends, would have been read as the release and
+passed the row (a plain deck with a rise at 0.40 V of supply and a release at 1.61 V read 0.401 V). The
+release is now the last rise, and every rise above 0.2 V of supply is counted and held to one on every
+sample.
+
+## Sign-off over its budget
+A clean-clone CI run took 2681 s and 197 CPU-minutes against 30 minutes and 180. The RTL co-simulation
+benches took their clock from a pulse source, whose four breakpoints a period held the whole receiver's
+time step down (the tt wake deck took 21.6 s in ngspice with it and 8.7 s without it); the model bench
+repeated the link bench's 2.3 us record at every corner (about 220 s a run), and the planted post-amplifier
+fault reran it at five corners on two cores after every row; and the routed gates' two 12-minute runs over
+a ramp started after every other row. A smooth clock was tried once before in the routed gates' bench,
+where ngspice stepped over its edges at steps of up to 50 ns; the co-simulation benches step at 5 ns or
+less, at which a review found every edge seen (edges are lost from about 12 ns). The benches now share a
+B-source clock, the model's transistor eye comes from a 0.6 us steady-state record in the narrow gear (the
+planted fault still fails four corners of five), and the gates' rows come first among the project's rows.
+The next clean-clone run took 1260 s and 114 CPU-minutes (README, Sign-off cost). Keeping the link bench's
+record and moving its eye window to 1.5 us was measured (3.6 mV less eye at tt, ff_hot and 2.5 mV at
+ss_cold) and not taken.
