@@ -261,33 +261,27 @@ vdd, and carries 250 nA at ff_hot with the gate at vdd.
 
 `make crossed` runs the short benches once, without mismatch, at eleven more corners and keeps the output
 in `build/crossed/crossed.txt`. The powered-down column counts the sequencer's routed gates. Every row is
-met there except the supply rejection (see Limits not met). The figures below come from a run of
-`make crossed` with the core extracted, made before the sequencer's power-on hold was cut from 32 to 24
-edges and before the poweron and wake_ramp benches started their clock at half the ramp. Neither change
-moved a power-on figure at the five corners of the CI run (0 us for both ramps), and the crossed corners
-have not been run again since, neither after the benches took their clock from a B-source nor after the
-V-to-I's cascode was widened. Of the crossed corners, only the new `sink_headroom` bench was run after the
-widening (`signoff sim` at fs and sf 1.62 V 85 C, ff 1.62 V 85 C and fs 1.62 V -40 C): at least 40 mV at
-fs 1.62 V 85 C. The row for sf 1.98 V 85 C with high
-passives was run by the same command on its own, after the corner was added to the target. The release is
+met there except the supply rejection (see Limits not met). The figures below come from one run of
+`make crossed` on the design of the CI run recorded in the README (with the core extracted). The release is
 the supervisor bench's, on a 20 us ramp, and the power-on wake is counted from the end of a 10 us or a
-30 us ramp.
+30 us ramp. The headroom is the least of the V-to-I's and the cascode's margin above saturation, dark and
+at 100 uA.
 
-| Corner | Bandwidth (MHz) | Transimpedance (dBOhm) | Noise (uA) | Wake (us) | Wake after ramp and `restart` (us) | Power-on wake, 10 us ramp (us) | Power-on wake, 30 us ramp (us) | Release (V) | Loop phase margin (deg) | Low cut-off (kHz) | Powered down (uA) | Supply gain (V/V) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| sf 1.62 V -40 C | 1114 | 88.6 | 0.176 | 0.50 | 0.47 | 0.00 | 0.00 | 1.42 | 77.0 | 96 | 0.85 | 2.39 |
-| sf 1.62 V 85 C | 949 | 88.1 | 0.196 | 0.57 | 0.45 | 0.00 | 0.00 | 1.36 | 78.2 | 53 | 0.99 | 1.15 |
-| fs 1.62 V -40 C | 1037 | 89.4 | 0.163 | 0.54 | 0.50 | 0.00 | 0.00 | 1.53 | 74.5 | 83 | 0.88 | 1.00 |
-| fs 1.62 V 85 C | 626 | 88.3 | 0.164 | 0.61 | 0.49 | 0.00 | 0.00 | 1.48 | 76.8 | 44 | 2.02 | 0.68 |
-| ff 1.62 V 85 C | 653 | 85.2 | 0.180 | 0.55 | 0.52 | 0.00 | 0.00 | 1.42 | 78.2 | 50 | 2.02 | 0.51 |
-| ss 1.98 V -40 C | 1144 | 92.1 | 0.162 | 0.57 | 0.48 | 0.00 | 0.00 | 1.49 | 74.7 | 103 | 1.54 | 3.36 |
-| tt, passives low | 1054 | 85.9 | 0.198 | 0.50 | 0.50 | 0.00 | 0.00 | 1.48 | 77.2 | 67 | 0.96 | 0.87 |
-| tt, passives high | 961 | 91.3 | 0.164 | 0.64 | 0.46 | 0.00 | 0.00 | 1.41 | 75.7 | 70 | 1.07 | 1.62 |
-| sf 1.62 V -40 C, passives low | 1182 | 85.9 | 0.194 | 0.46 | 0.47 | 0.00 | 0.00 | 1.45 | 77.9 | 94 | 0.82 | 1.79 |
-| fs 1.62 V -40 C, passives low | 1091 | 86.5 | 0.181 | 0.50 | 0.50 | 0.09 | 0.00 | 1.56 | 75.5 | 80 | 0.85 | 0.81 |
-| sf 1.98 V 85 C, passives high | 914 | 91.1 | 0.173 | 0.67 | 0.48 | 0.00 | 0.00 | 1.33 | 77.4 | 63 | 1.26 | 2.02 |
+| Corner | Bandwidth (MHz) | Transimpedance (dBOhm) | Noise (uA) | Wake (us) | Wake after ramp and `restart` (us) | Power-on wake, 10 us ramp (us) | Power-on wake, 30 us ramp (us) | Release (V) | Loop phase margin (deg) | Low cut-off (kHz) | Powered down (uA) | Headroom (mV) | Supply gain (V/V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| sf 1.62 V -40 C | 1114 | 88.6 | 0.175 | 0.50 | 0.48 | 0.00 | 0.00 | 1.42 | 77.5 | 89 | 0.85 | 47 | 2.19 |
+| sf 1.62 V 85 C | 947 | 88.1 | 0.196 | 0.57 | 0.45 | 0.00 | 0.00 | 1.36 | 78.9 | 52 | 0.99 | 89 | 1.08 |
+| fs 1.62 V -40 C | 1034 | 89.3 | 0.163 | 0.54 | 0.50 | 0.00 | 0.00 | 1.53 | 75.3 | 77 | 0.88 | 45 | 1.11 |
+| fs 1.62 V 85 C | 629 | 88.3 | 0.163 | 0.61 | 0.48 | 0.00 | 0.00 | 1.48 | 77.8 | 44 | 2.02 | 40 | 0.70 |
+| ff 1.62 V 85 C | 656 | 85.2 | 0.179 | 0.55 | 0.53 | 0.00 | 0.00 | 1.42 | 78.9 | 49 | 2.02 | 79 | 0.46 |
+| ss 1.98 V -40 C | 1142 | 92.1 | 0.162 | 0.57 | 0.47 | 0.00 | 0.00 | 1.49 | 74.8 | 100 | 1.54 | 92 | 3.08 |
+| tt, passives low | 1053 | 85.9 | 0.197 | 0.50 | 0.50 | 0.00 | 0.00 | 1.48 | 77.3 | 66 | 0.96 | 113 | 0.78 |
+| tt, passives high | 959 | 91.3 | 0.164 | 0.65 | 0.45 | 0.00 | 0.00 | 1.41 | 75.9 | 67 | 1.07 | 87 | 1.47 |
+| sf 1.62 V -40 C, passives low | 1181 | 85.9 | 0.193 | 0.46 | 0.47 | 0.00 | 0.00 | 1.45 | 78.2 | 89 | 0.82 | 59 | 1.63 |
+| fs 1.62 V -40 C, passives low | 1089 | 86.5 | 0.180 | 0.51 | 0.50 | 0.10 | 0.00 | 1.56 | 76.0 | 76 | 0.85 | 57 | 0.85 |
+| sf 1.98 V 85 C, passives high | 912 | 91.0 | 0.172 | 0.67 | 0.47 | 0.00 | 0.00 | 1.33 | 77.3 | 61 | 1.26 | 130 | 1.86 |
 
-The thinnest margins are the bandwidth at fs 1.62 V 85 C (626 MHz) and, at sf 1.98 V 85 C with high
+The thinnest margins are the bandwidth at fs 1.62 V 85 C (629 MHz), the sink headroom there (40 mV) and, at sf 1.98 V 85 C with high
 passives, the long window after a 30 us ramp, which ends 0.45 us after the ramp. The supervisor releases
 lowest there (1.33 V), so the most of the ramp is left when the window starts.
 
@@ -297,18 +291,18 @@ seeds, with DC light.
 
 | Corner | Offset, dark (mV) | Offset, 50 uA (mV) | Offset, 100 uA (mV) | Wake, dark (us) | Wake, 50 uA (us) | Wake, 100 uA (us) |
 |---|---|---|---|---|---|---|
-| sf 1.62 V -40 C | -2.1 to 4.1 | -1.5 to 4.8 | -1.1 to 5.9 | 0.69 | 0.55 | 0.66 |
-| sf 1.62 V 85 C | -2.1 to 4.4 | -1.7 to 4.9 | -1.4 to 5.2 | 0.78 | 0.64 | 0.62 |
-| fs 1.62 V -40 C | -2.1 to 4.0 | -1.7 to 4.4 | -1.4 to 4.7 | 0.75 | 0.58 | 0.69 |
-| fs 1.62 V 85 C | -2.7 to 3.7 | -1.4 to 5.0 | -1.4 to 5.9 | 0.90 | 0.67 | 0.67 |
+| sf 1.62 V -40 C | -2.1 to 4.1 | -1.5 to 4.9 | -1.3 to 6.5 | 0.70 | 0.55 | 0.67 |
+| sf 1.62 V 85 C | -2.1 to 4.5 | -1.7 to 4.9 | -1.3 to 5.2 | 0.79 | 0.64 | 0.63 |
+| fs 1.62 V -40 C | -2.1 to 4.0 | -1.6 to 4.4 | -1.4 to 4.7 | 0.75 | 0.59 | 0.71 |
+| fs 1.62 V 85 C | -2.6 to 3.8 | -1.3 to 5.2 | -0.9 to 6.0 | 0.90 | 0.68 | 0.68 |
 
 With 100 uA of light at sf 1.62 V -40 C, `vc` sits at 0.80 V, about 0.1 V above the narrow pair's common
 source, and in the dark at fs 1.62 V 85 C it sits 0.24 V below vdd, where the switches on `vc` leak under
 1 nA.
 
 The same run holds the supervisor over 30 seeds at those four corners, at sf and fs 1.62 V -40 C with low
-passives, where its release is highest, and at sf 1.98 V 85 C with high passives, where it is lowest (run
-on its own as above). The release is read on a 20 us ramp with `en` high, the falling threshold on a 10 us
+passives, where its release is highest, and at sf 1.98 V 85 C with high passives, where it is lowest, and
+every sample shows one rise of `bias_on`. The release is read on a 20 us ramp with `en` high, the falling threshold on a 10 us
 fall, and the dip is 5 ns from 1.62 to 1.57 V.
 
 | Corner | Release, mean (V) | Sigma (mV) | Release, mean + 3 sigma (V) | Falling threshold, mean (V) | Hysteresis (mV) | Lowest `bias_on` in the dip (V) |
