@@ -88,7 +88,7 @@ sinkrange: all
 # the wake over 10 seeds at 0, 50 and 100 uA at the process corners that skew the offset loop's window, and
 # the supervisor over 30 seeds there, with low passives where its release is highest, and at sf 1.98 V 85 C
 # with high passives, where it is lowest
-CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ff_low_hot,ss_high_cold,tt_rc_low,tt_rc_high,sf_cold_rc_low,fs_cold_rc_low,sf_high_hot
+CROSSED := sf_cold,sf_hot,fs_cold,fs_hot,ff_low_hot,ss_high_cold,tt_rc_low,tt_rc_high,sf_cold_rc_low,fs_hot_rc_low,fs_cold_rc_low,sf_high_hot
 CROSSED_BENCHES := ac noise offset lowcut stability startup startup_ramp power wake wake_ramp poweron supply supervisor sink_headroom
 SKEWED := sf_cold,sf_hot,fs_cold,fs_hot
 crossed: all

@@ -32,15 +32,22 @@ echo "fall_v = $&supply_at_fall"
 echo "hysteresis_mv = $&hysteresis_mv"
 
 * rises above 0.2 V of supply
+* bias_on already high where the supply passes 0.2 V counts as a rise there
 let supply = v(vdd)
 let rises = 0
 let index = 1
 let points = length(above)
 while index < points
-  if above[index - 1] < 0
-    if above[index] >= 0
-      if supply[index] > 0.2
+  if supply[index] > 0.2
+    if supply[index - 1] <= 0.2
+      if above[index] >= 0
         let rises = rises + 1
+      end
+    else
+      if above[index - 1] < 0
+        if above[index] >= 0
+          let rises = rises + 1
+        end
       end
     end
   end
