@@ -682,6 +682,54 @@ runt pulse at the benches' largest step of 5 ns, and losing edges only at 12 ns;
 clock started late (a hold under 24 edges) waking in 0 to 0.10 us at tt, tt with high passives, ss 1.98 V
 -40 C and sf 1.98 V 85 C with high passives.
 
+Review of the widened cascode, the hold compare and the rise count
+-------------------------------------------------------------------
+
+The fixes for S1 to S3 and the model's steady-state record were read by another reviewer who had no part
+in them. The reviewer ran the sink headroom at 21 corners and over 30 seeds at three, hand operating-point
+and AC decks on the failing seeds, the power-down current, the cascode gate's settling in the preset at
+two corners, the wide gear's phase margin and the narrow cut-off at eleven corners, the RTL from every
+hold count start value in Icarus, six behavioural decks through the supervisor bench's measures, and the
+model bench at two corners. The routed gates were not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T1
+     - Over 30 seeds at 100 uA the V-to-I's and the cascode's margins each spread by 17 to 22 mV (one
+       sigma), and one seed falls below saturation at ss_cold (V-to-I, -26 mV) and at fs 1.62 V 85 C
+       (cascode, -1.1 mV). With low passives at fs 1.62 V 85 C the cascode keeps 12.6 mV without
+       mismatch and six seeds of 30 fall below (-31.5 mV), where ``vdio`` carries 0.27 of vdd at 100 MHz.
+     - serious
+     - Not mended. The row is now judged on 30 samples at the five corners, where it fails, and stands in
+       the pending list, and the corner joined ``make crossed``. Most of the spread follows the reference
+       current through the gate's drop. A larger gate-bias device (four bias units, the diode and
+       resistor scaled) cut the sigma only to 15 to 19 mV, and a long one changed the drop's temperature
+       coefficient. A gate taken from ``vdio`` rather than from a drop below vdd is the direction left.
+     - ``sink_headroom`` (30 samples, five corners), pending
+   * - T2
+     - The supervisor bench's rise count cannot see a ``bias_on`` that is already high when the supply
+       passes 0.2 V and stays high past it, so both supervisor rows pass a part that released the
+       sequencer from 0.2 to 0.8 V (a behavioural deck).
+     - minor
+     - A ``bias_on`` already above half the supply where the supply passes 0.2 V counts as a rise. The
+       reviewer's behavioural decks now read 2 for a high state from the start and for chatter, and 1
+       for a normal release.
+     - ``supervisor_rises``
+
+Found sound in the same runs: the power-down current with the wider cascode within 0.1 nA of the old one
+(1.919 uA at ff_hot); the cascode gate within 0.3 mV of its final value when ``diode`` falls at ss_cold
+and fs 1.62 V 85 C; the wide gear's phase margin at least 75.8 degrees and the narrow cut-off at most
+104.3 kHz at eleven corners; every hold count start value from 0 to 31 giving the long window exactly when
+the start value and the held edges reach 24, and every ``restart`` the short one; the sign of the margins
+in ``sink_headroom``; and the model's steady-state eye within 1.5 mV for windows from 0.26 to 0.55 us.
+
 Departures from the plan
 ------------------------
 
@@ -693,10 +741,11 @@ The built design differs from the reviewed plan in these points, which have not 
   supply exceeds the bias units' gate voltage, which case 19 needed. Its release and the sequencer's long
   first window after a hold were read once (cases P1 to P3), with a hold of 32 edges, and the changes
   after that reading (the hold cut to 24 edges, the bench's tolerance, the flag row and the clock that
-  starts at half the ramp in the power-on benches) were read again (S2 and S3). The at-or-above compare
-  and the rise count that came of that reading have not been read again.
-- The V-to-I's drain switch is a cascode with its gate tied to vdd (case 21). It was read once (S1), and
-  its widening after that reading has not been read again.
+  starts at half the ramp in the power-on benches) were read again (S2 and S3), and the at-or-above
+  compare and the rise count that came of that reading were read once more (T1 and T2). The rise count's
+  change for T2 has not been read again.
+- The V-to-I's drain switch is a cascode with its gate tied to vdd (case 21). It was read twice (S1 and
+  T1), and its margin over mismatch is not met.
 - The V-to-I is undegenerated and its slope follows its current, and the wide crossover reaches about
   7.7 MHz at ff_cold against the 4.5 MHz planned. The sink mirror-gate filter sits near 60 MHz instead,
   and the phase margin is 67 degrees or more in the wide gear at the five corners.

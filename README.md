@@ -59,7 +59,7 @@ the wake sequencer, whose routed gates run in a deck of their own within the pow
 | Supervisor `bias_on` rises over the ramp, the dip and the fall, 30 seeds | at most 1 | 1 | every corner |
 | Routed sequencer gates over a power-on ramp: `pull` before release, clock edges in reset, release supply, `bias_on` rises, long-window flag at the first `pull` | 0, at least 24, under 1.62 V, at most 1, set | 0, 32, 1.50 V, 1, set | ss_cold and ff_hot |
 | Wake time over 10 mismatch seeds at 0, 50 and 100 uA | at most 2 us | 0.96 us | ss_hot, dark |
-| V-to-I and cascode above saturation, dark and 100 uA | at least 0 mV | 43 mV | ss_cold |
+| V-to-I and cascode above saturation, dark and 100 uA, 30 seeds | at least 0 mV | -26 mV, not met (one seed of 30) | ss_cold |
 | Supply to differential output, 10 kHz to 1 GHz | at most 0.5 V/V | 3.90 V/V, not met | ss_cold |
 | Main against replica TIA output, 30 seeds, drawn core alone | within 20 mV | 11.0 mV | tt |
 | Model eye against the steady-state transistor eye | within 15% | 8.2% | ss_cold |
@@ -70,8 +70,9 @@ the wake sequencer, whose routed gates run in a deck of their own within the pow
 | Sequencer routing and antenna violations | 0 | 0 | |
 
 The drawn core passes DRC in KLayout and Magic and matches in netgen (`signoff run
-signoff/gralux_core.toml`). The supply rejection row is open after six recorded attempts and stands in
-`signoff/pending`, which CI prints, with every other open item. `make crossed` meets every other row at
+signoff/gralux_core.toml`). The supply rejection row is open after six recorded attempts and the sink
+headroom row over mismatch after three, and both stand in `signoff/pending`, which CI prints, with every
+other open item. `make crossed` meets every other row at
 eleven crossed corners, the power-on wake among them.
 
 ## Tools

@@ -136,7 +136,8 @@ follows vdd, and its drain junction and gate overlap no longer carry the supply 
 diode sits at a quarter of the cascode's density, so its drop falls with temperature, and the resistor's
 drop rises only 1.35 times from -40 C to 85 C, so both the V-to-I and the cascode stay in saturation at 0
 and 100 uA of DC light, with at least 40 mV to spare at 1.62 V (fs 85 C for the cascode, ss -40 C for the
-V-to-I, the `sink_headroom` row and `make crossed`). An NMOS mirror copies the V-to-I current 1:1 into the main sink
+V-to-I, without mismatch, in the `sink_headroom` bench and `make crossed`). Over mismatch one seed of 30
+falls below saturation (see Limits not met). An NMOS mirror copies the V-to-I current 1:1 into the main sink
 through a 5 kOhm, 200 fF gate filter. The replica sink
 gate has the same filter. The loop forces the narrow OTA's input to its own offset, so every offset ahead
 of it is removed.
@@ -265,7 +266,8 @@ met there except the supply rejection (see Limits not met). The figures below co
 `make crossed` on the design of the CI run recorded in the README (with the core extracted). The release is
 the supervisor bench's, on a 20 us ramp, and the power-on wake is counted from the end of a 10 us or a
 30 us ramp. The headroom is the least of the V-to-I's and the cascode's margin above saturation, dark and
-at 100 uA.
+at 100 uA. The target gained fs 1.62 V 85 C with low passives after this run, where the headroom is 17 mV
+on average and -31.5 mV at the lowest of 30 seeds (`signoff sim` of the sink headroom bench).
 
 | Corner | Bandwidth (MHz) | Transimpedance (dBOhm) | Noise (uA) | Wake (us) | Wake after ramp and `restart` (us) | Power-on wake, 10 us ramp (us) | Power-on wake, 30 us ramp (us) | Release (V) | Loop phase margin (deg) | Low cut-off (kHz) | Powered down (uA) | Headroom (mV) | Supply gain (V/V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -442,6 +444,16 @@ to 11.0 mV (|mean| + 3 sigma over 30 mismatch seeds at tt) against 20 mV. The ex
 ![gralux_core layout, made by layout/plot_layout.py](gralux_core_layout.png)
 
 ## Limits not met
+
+The sink headroom row (a project row: the V-to-I and its cascode above saturation, dark and at 100 uA, on
+every one of 30 seeds) is not met: one seed of 30 at ss_cold leaves the V-to-I 26 mV below saturation, and
+at fs 1.62 V 85 C with low passives (a crossed corner) six seeds of 30 leave the cascode up to 31.5 mV
+below it, where the supply's share at the sink diode at 100 MHz rises from about 0.05 to 0.27. The supply
+less the sink diode's voltage leaves about 0.12 V for both margins at full light, and the cascode gate's
+drop follows the reference current, whose mismatch moves both margins by about 20 mV (one sigma). Three
+sizings were tried (Design failures, Sink headroom under mismatch), and a cascode gate taken from the sink
+diode's voltage is the direction left. The V-to-I's margin reaches the offset loop only through `vc`, and
+the residual offset rows, run over the same kind of mismatch at 100 uA, are met.
 
 The supply rejection row (at most 0.5 V/V from 10 kHz to 1 GHz, a project row) is not met: 3.90 V/V at
 ss_cold near 1 GHz in the CI run recorded in the README. At 10 MHz the gain is 0.40 to 0.65 V/V at the five

@@ -434,3 +434,24 @@ planted fault still fails four corners of five), and the gates' rows come first 
 The next clean-clone run took 1260 s and 114 CPU-minutes (README, Sign-off cost). Keeping the link bench's
 record and moving its eye window to 1.5 us was measured (3.6 mV less eye at tt, ff_hot and 2.5 mV at
 ss_cold) and not taken.
+
+## Sink headroom under mismatch
+Over 30 seeds at 100 uA of light the V-to-I's and the cascode's margins above saturation each spread by 17
+to 22 mV (one sigma), so one seed falls below saturation at ss_cold (the V-to-I, -26.0 mV) and six of 30
+at fs 1.62 V 85 C with low passives (the cascode, -31.5 mV), where the supply again reaches the sink
+diode (0.27 of vdd at 100 MHz on the worst seed). The budget vdd - vdio leaves about 0.12 V for both
+margins there, and the cascode gate's drop is the reference current through a resistor, so the
+reference's own mismatch moves both margins. Three sizings were tried (`signoff sim` of the bench over 30
+seeds at fs 1.62 V 85 C, with and without low passives, ss_cold and sf -40 C): the landed one (-26.0 and
+-31.5 mV); the gate's current device at 16/2 um, whose current runs 1.45 times higher and rises faster
+with temperature, so that with the resistor cut to 2.5 to 3.1 um the cascode still sat 55 to 129 mV below
+saturation at fs 1.62 V 85 C without mismatch; and four bias units with the diode and resistor scaled to
+match, which cut the sigma only to 15 to 19 mV (-24.4 mV at sf -40 C, -15.7 mV at fs 85 C with low
+passives). The row is judged on 30 samples and stands in `signoff/pending`. A cascode gate taken from
+`vdio`, which would set the cascode's margin whatever the reference current, has not been tried.
+
+## Supervisor rise count blind below 0.2 V
+The rise count added for the supervisor counted only crossings above 0.2 V of supply, so a `bias_on` that
+was already high where the supply passed 0.2 V and stayed high to 0.8 V counted no rise there, and a part
+that released the sequencer at 0.2 V would have passed (a behavioural deck through the bench's own
+measures). A `bias_on` already high where the supply passes 0.2 V now counts as a rise.
