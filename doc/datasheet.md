@@ -266,7 +266,7 @@ met there except the supply rejection (see Limits not met). The figures below co
 `make crossed` on the design of the CI run recorded in the README (with the core extracted). The release is
 the supervisor bench's, on a 20 us ramp, and the power-on wake is counted from the end of a 10 us or a
 30 us ramp. The headroom is the least of the V-to-I's and the cascode's margin above saturation, dark and
-at 100 uA. The target gained fs 1.62 V 85 C with low passives after this run, where the headroom is 17 mV
+at 100 uA. The target gained fs 1.62 V 85 C with low passives after this run, where the cascode keeps 17 mV
 on average and -31.5 mV at the lowest of 30 seeds (`signoff sim` of the sink headroom bench).
 
 | Corner | Bandwidth (MHz) | Transimpedance (dBOhm) | Noise (uA) | Wake (us) | Wake after ramp and `restart` (us) | Power-on wake, 10 us ramp (us) | Power-on wake, 30 us ramp (us) | Release (V) | Loop phase margin (deg) | Low cut-off (kHz) | Powered down (uA) | Headroom (mV) | Supply gain (V/V) |
