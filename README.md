@@ -162,12 +162,15 @@ the datasheet or the README records them.
 ## Sign-off cost
 
 CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes, so that a 2-core machine
-still finishes in about 90 minutes. One run of `.ci/run` in a clean clone of d8a4811 with an empty HOME,
-timed with `/usr/bin/time -v`, took 1260 s (21 min 0 s) of wall time and 6831 s (114 CPU-minutes, 6633 s
-user and 198 s system) on an 8-core 2.0 GHz machine with no other simulation running. In that run the rows
-of `signoff run signoff/gralux.toml` took 979 s and its planted faults 94 s.
+still finishes in about 90 minutes. One run of `.ci/run` in a clean clone of 5cd345d with an empty HOME,
+timed with `/usr/bin/time -v`, took 1095 s (18 min 15 s) of wall time and 5797 s (97 CPU-minutes, 5604 s
+user and 193 s system) on an 8-core 2.0 GHz machine, with up to two other simulations sharing the
+machine for about its first ten minutes. In that run the rows
+of `signoff run signoff/gralux.toml` took 812 s and its planted faults 114 s. The run of d8a4811 before it,
+the same circuits with the sink headroom row at one sample and the supervisor's rise count without its
+first-point case, took 1260 s and 114 CPU-minutes.
 
-The run before it took 2681 s and 197 CPU-minutes. Three changes brought it down. The benches that run the
+The run before those two took 2681 s and 197 CPU-minutes. Three changes brought it down. The benches that run the
 sequencer's RTL inside ngspice take their clock from a B-source (`benches/clock.inc`) instead of a pulse
 source, whose four breakpoints a period had taken about half of their CPU time (the tt wake deck run alone
 in ngspice took 8.7 against 21.6 s, and `signoff sim` at tt gave a wake time of 0.5511 against 0.5509 us
@@ -175,8 +178,8 @@ and a link eye of 540.56 against 540.53 mV).
 The model bench takes its transistor eye from a 0.6 us steady-state record of the chain in the narrow gear
 instead of repeating the link bench's 2.3 us record, which the planted post-amplifier fault also reran at
 five corners on two cores after every row. And the routed gates' rows come first among the project's rows,
-so their two runs over a ramp (about 12 CPU-minutes each at the project's tolerance) start at 288 s
-instead of after every other row. The run before the last, with them first, had stopped on a run folder
+so their two runs over a ramp (about 12 CPU-minutes each at the project's tolerance) start at about
+4 minutes instead of after every other row. The run before the last, with them first, had stopped on a run folder
 that had gone while its run was still going; this run, with them first again, did not.
 
 The table gives each bench's share of that run: the sum over its runs of the time from each run's command
@@ -185,20 +188,21 @@ signoff's own start-up for it.
 
 | Bench | Runs | Time (s) |
 |---|---|---|
-| wake (`wake_time` and 150 runs of `wake_time_mismatch`) | 155 | 1726 |
-| wake_gates | 2 | 1277 |
-| link | 5 | 969 |
-| power (receiver, then the routed gates) | 5 | 611 |
-| poweron (10 and 30 us ramps) | 10 | 366 |
-| offset (three lights a run) | 150 | 294 |
-| supervisor | 150 | 231 |
-| flow | 1 | 153 |
-| model | 5 | 152 |
-| startup | 5 | 139 |
-| wake_ramp | 5 | 125 |
-| startup_ramp, stability, noise, ac, lowcut, supply, sink_headroom, logic | 36 | 99 |
-| all rows | | 6142 |
-| planted faults: residual offset (150 runs), model (5), bandwidth (5), logic bench | 161 | 325 |
+| wake (`wake_time` and 150 runs of `wake_time_mismatch`) | 155 | 1295 |
+| wake_gates | 2 | 1029 |
+| link | 5 | 808 |
+| power (receiver, then the routed gates) | 5 | 470 |
+| poweron (10 and 30 us ramps) | 10 | 309 |
+| offset (three lights a run) | 150 | 263 |
+| sink_headroom | 150 | 197 |
+| supervisor | 150 | 197 |
+| model | 5 | 124 |
+| startup | 5 | 122 |
+| flow | 1 | 115 |
+| wake_ramp | 5 | 100 |
+| startup_ramp, stability, noise, ac, lowcut, supply, logic | 31 | 83 |
+| all rows | | 5114 |
+| planted faults: residual offset (150 runs), model (5), bandwidth (5), logic bench | 161 | 407 |
 
 The link bench takes steps of up to 100 ps, which moves the eye at tt from 535.1 (10 ps) and 533.6 mV
 (20 ps) to 538.1 mV, and the wake, wake_ramp and poweron benches up to 5 ns, at which every clock edge is
