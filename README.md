@@ -72,8 +72,8 @@ the wake sequencer, whose routed gates run in a deck of their own within the pow
 The drawn core passes DRC in KLayout and Magic and matches in netgen (`signoff run
 signoff/gralux_core.toml`). The supply rejection row is open after six recorded attempts and the sink
 headroom row over mismatch after three, and both stand in `signoff/pending`, which CI prints, with every
-other open item. `make crossed` meets every other row at
-eleven crossed corners, the power-on wake among them.
+other open item. `make crossed` met every other row at the eleven crossed corners that it ran before
+fs 1.62 V 85 C with low passives joined them, the power-on wake among them.
 
 ## Tools
 
@@ -142,10 +142,10 @@ nfet_01v8, nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt at several lengths. `pytho
 nfet_01v8_lvt 0.15 8 1e-3` reads them back as a width, g_m, g_m/g_ds and f_T.
 
 `make sinkrange` sweeps the main sink against the V-to-I gate at every corner, on the schematic, and keeps
-the result in `build/sweeps/sinkrange.txt`. `make crossed` runs the short benches once at eleven crossed
+the result in `build/sweeps/sinkrange.txt`. `make crossed` runs the short benches once at twelve crossed
 corners (sf and fs at 1.62 V and both temperatures, ff at 1.62 V and 85 C, ss at 1.98 V and -40 C, tt
-with low and with high passives, sf and fs at 1.62 V and -40 C with low passives, sf at 1.98 V and 85 C
-with high passives) and keeps the output in `build/crossed/crossed.txt`. It then runs the offset bench over 30 seeds and the wake bench over 10 seeds
+with low and with high passives, sf and fs at 1.62 V and -40 C with low passives, fs at 1.62 V and 85 C
+with low passives, sf at 1.98 V and 85 C with high passives) and keeps the output in `build/crossed/crossed.txt`. It then runs the offset bench over 30 seeds and the wake bench over 10 seeds
 at 0, 50 and 100 uA at the four sf and fs corners, where the offset loop's window is skewed, and the
 supervisor bench over 30 seeds at those, at the two corners with low passives, where its release is
 highest, and at sf 1.98 V 85 C with high passives, where it is lowest, into `build/crossed/mismatch.txt`. `make brownout` takes the supply of a receiver in its narrow

@@ -11,7 +11,7 @@ every other block from its schematic with estimated wire loads, and the sequence
 co-simulation. That run is the one of the CI run recorded in the README. The power bench also runs the
 sequencer's routed gates alone, as kit cells extracted from their layouts with the routed wire
 capacitance, and adds their current, so its power figures include the sequencer. Crossed corners come
-from `make crossed`, which runs the short benches once at eleven more corners without mismatch, the
+from `make crossed`, which runs the short benches once at twelve more corners without mismatch, the
 offset and wake benches over mismatch at four of them and the supervisor over mismatch at seven. Figures
 marked as the model's come from `gralux/model.py` (see Link model).
 
@@ -260,7 +260,7 @@ vdd, and carries 250 nA at ff_hot with the gate at vdd.
 
 ## Crossed corners
 
-`make crossed` runs the short benches once, without mismatch, at eleven more corners and keeps the output
+`make crossed` runs the short benches once, without mismatch, at twelve more corners and keeps the output
 in `build/crossed/crossed.txt`. The powered-down column counts the sequencer's routed gates. Every row is
 met there except the supply rejection (see Limits not met). The figures below come from one run of
 `make crossed` on the design of the CI run recorded in the README (with the core extracted). The release is
