@@ -6,8 +6,10 @@ import re
 import sys
 from pathlib import Path
 
-# cells without devices, and the buffer that the configuration lists for the sequencer's outputs
-SKIPPED = re.compile(r"sky130_fd_sc_hd__(fill|tapvpwrvgnd|decap|buf_2$)")
+from netlist import NetlistError, read_design, read_kit
+
+# listed on its own, for the sequencer's outputs
+OUTPUT_BUFFER = "sky130_fd_sc_hd__buf_2"
 MARKER = "# wake sequencer cells, as the flow placed them\n"
 NOTE = ("# The kit's SPICE gives their transistors no junction areas, so signoff extracts each from the kit's layout.\n"
         "# Written by flow/cells.py from the flow's final netlist.\n")
@@ -21,8 +23,10 @@ def fail(message):
 
 
 def placed_cells(netlist):
-    names = set(re.findall(r"^\s*(sky130_fd_sc_hd__\w+)\s", netlist, re.M))
-    cells = sorted(name for name in names if not SKIPPED.match(name))
+    """The kit cells that flow/netlist.py keeps, those with devices, so that its check of the list holds."""
+    kit = read_kit()
+    names = {cell for cell, _, _ in read_design(netlist)["instances"] if cell in kit and kit[cell]["has_devices"]}
+    cells = sorted(names - {OUTPUT_BUFFER})
     if not cells:
         fail("no kit cells in the netlist")
     return cells
@@ -48,7 +52,7 @@ def rewrite(config, cells):
     if power is None:
         fail("the configuration has no power bench with a cell list")
     kept = [line for line in power.group(2).splitlines(keepends=True) if "sky130_fd_sc_hd__" not in line
-            or "sky130_fd_sc_hd__buf_2" in line]
+            or OUTPUT_BUFFER in line]
     listed = kept + [f'    "{name}",\n' for name in cells]
     return config[:power.start(2)] + "".join(listed) + config[power.end(2):]
 
@@ -59,11 +63,11 @@ def main(argv=None):
     parser.add_argument("config", type=Path, help="signoff/gralux.toml, rewritten in place")
     args = parser.parse_args(argv)
     try:
-        netlist = args.netlist.read_text()
         config = args.config.read_text()
-    except OSError as error:
+        cells = placed_cells(args.netlist)
+    except (NetlistError, OSError) as error:
         fail(str(error))
-    args.config.write_text(rewrite(config, placed_cells(netlist)))
+    args.config.write_text(rewrite(config, cells))
 
 
 if __name__ == "__main__":
