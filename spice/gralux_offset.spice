@@ -100,8 +100,9 @@ xmoff vsink enb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 
 * the gate sits a diode drop and a resistor drop below vdd, and xccg ties it to vdd at high frequency, so
 * visw and the v-to-i drain follow vdd and the v-to-i's drain junction and overlap carry no supply current
 * into vdio. the diode is wide so that its drop falls with temperature faster than xmvs's, and the resistor
-* is xhigh_po, whose drop rises least with the bias unit, so the v-to-i keeps about its own saturation
-* voltage plus 40 to 100 mV at every corner and the rest of vdd - vdio goes to xmvs.
+* is xhigh_po, whose drop rises least with the bias unit, so without mismatch the v-to-i keeps 43 to 150 mV
+* above its own saturation voltage at full light and the rest of vdd - vdio goes to xmvs. over mismatch
+* the reference current moves both margins by about 20 mV (one sigma), and one seed of 30 leaves saturation.
 xrcg vdd cascode_top vss sky130_fd_pr__res_xhigh_po w=0.69 l=4.15 $ about 12 kohm, 0.24 to 0.39 V with one bias unit
 xmcd cascode_top cascode_gate cascode_gate vdd sky130_fd_pr__pfet_01v8 W=96 L=0.25 nf=12 ad=13.92 as=16.24 pd=51.48 ps=60.06 $ one bias unit at a quarter of the density of xmvs at 100 uA, well on vdd as for xmvs
 xmcb cascode_gate vbn vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one bias unit, off with vbn in power-down
