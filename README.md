@@ -162,15 +162,15 @@ the datasheet or the README records them.
 ## Sign-off cost
 
 CI must finish within 30 minutes of wall time on 8 cores and 180 CPU-minutes, so that a 2-core machine
-still finishes in about 90 minutes. One run of `.ci/run` in a clean clone of 5cd345d with an empty HOME,
-timed with `/usr/bin/time -v`, took 1095 s (18 min 15 s) of wall time and 5797 s (97 CPU-minutes, 5604 s
-user and 193 s system) on an 8-core 2.0 GHz machine, with up to two other simulations sharing the
-machine for about its first ten minutes. In that run the rows
-of `signoff run signoff/gralux.toml` took 812 s and its planted faults 114 s. The run of d8a4811 before it,
-the same circuits with the sink headroom row at one sample and the supervisor's rise count without its
-first-point case, took 1260 s and 114 CPU-minutes.
+still finishes in about 90 minutes. One run of `.ci/run` in a clean clone of 425eb7c with an empty HOME,
+timed with `/usr/bin/time -v`, took 1186 s (19 min 46 s) of wall time and 6206 s (103 CPU-minutes, 6003 s
+user and 203 s system) on an 8-core 2.0 GHz machine with no other simulation running. In that run the rows
+of `signoff run signoff/gralux.toml` took 879 s and its planted faults 115 s. Two runs before it, on the
+same circuits, took 1095 s and 97 CPU-minutes (5cd345d, with up to two other simulations on the machine
+for about its first ten minutes) and 1260 s and 114 CPU-minutes (d8a4811, with the sink headroom row at
+one sample and the supervisor's rise count without its first-point case).
 
-The run before those two took 2681 s and 197 CPU-minutes. Three changes brought it down. The benches that run the
+The run before those took 2681 s and 197 CPU-minutes. Three changes brought it down. The benches that run the
 sequencer's RTL inside ngspice take their clock from a B-source (`benches/clock.inc`) instead of a pulse
 source, whose four breakpoints a period had taken about half of their CPU time (the tt wake deck run alone
 in ngspice took 8.7 against 21.6 s, and `signoff sim` at tt gave a wake time of 0.5511 against 0.5509 us
@@ -182,7 +182,7 @@ so their two runs over a ramp (about 12 CPU-minutes each at the project's tolera
 4 minutes instead of after every other row. The run before the last, with them first, had stopped on a run folder
 that had gone while its run was still going; this run, with them first again, did not.
 
-The table gives each bench's share of that run: the sum over its runs of the time from each run's command
+The table gives each bench's share of the run of 5cd345d: the sum over its runs of the time from each run's command
 to the last write of its log, in the run folders that signoff left, so it counts a run's CPU time and
 signoff's own start-up for it.
 
